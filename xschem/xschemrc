@@ -1,0 +1,4 @@
+# Alpnull xschem setup
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+set undo_type memory
