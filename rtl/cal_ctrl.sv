@@ -1,0 +1,59 @@
+// Offset calibration controller
+`timescale 1ns / 1ps
+
+module cal_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       cmp,
+    output logic       cal,
+    output logic       run,
+    output logic       done,
+    output logic [5:0] trim
+);
+
+    localparam int WAIT_CYCLES = 32;
+    localparam int BIT_CYCLES = 16;
+    localparam int LAST_CYCLE = WAIT_CYCLES + 6 * BIT_CYCLES - 1;
+
+    logic [6:0] cycle;
+    logic [2:0] bit_index;
+    logic       bit_end;
+
+    // Current trial bit and the last cycle of its slot
+    assign bit_index = 3'd5 - 3'((cycle - 7'(WAIT_CYCLES)) >> 4);
+    assign bit_end = (cycle >= 7'(WAIT_CYCLES)) && (cycle[3:0] == 4'(BIT_CYCLES - 1));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cycle <= '0;
+            cal <= 1'b1;
+            run <= 1'b0;
+            done <= 1'b0;
+            trim <= 6'b100000;
+        end else if (!en) begin
+            cycle <= '0;
+            cal <= 1'b1;
+            run <= 1'b0;
+            done <= 1'b0;
+            trim <= 6'b100000;
+        end else if (!done) begin
+            cycle <= cycle + 7'd1;
+
+            // Keep the trial bit while the output is still high, then try the next one
+            if (bit_end) begin
+                trim[bit_index] <= cmp;
+                if (bit_index != 3'd0)
+                    trim[bit_index - 3'd1] <= 1'b1;
+            end
+
+            // Hand over to the chopped loop after the last decision
+            if (cycle == 7'(LAST_CYCLE)) begin
+                cal <= 1'b0;
+                run <= 1'b1;
+                done <= 1'b1;
+            end
+        end
+    end
+
+endmodule

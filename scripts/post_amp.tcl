@@ -1,0 +1,17 @@
+# Gain, calibration time and supply current of the amp bench
+
+source [file join [file dirname [info script]] whole.tcl]
+
+set record [whole::load amp.dat]
+set table [dict get $record table]
+set times [dict get $record times]
+set done [dict get $record done]
+set supply [lindex [measure::column $table v(en_source)] end]
+set enable [lindex [measure::crossings $times [measure::column $table v(en_source)] [expr {$supply / 2}] rise] 0]
+measure::report cal_time_ms [expr {($done - $enable) * 1e3}]
+
+# Measure two signal periods from 1 ms after done
+set start [expr {$done + 1e-3}]
+set stop [expr {$start + 2 / 500.0}]
+measure::report gain_db [measure::gain_db $times [measure::column $table vsrc] [dict get $record vout] 500 $start 2]
+measure::report supply_ua [expr {1e6 * [measure::mean $times [measure::column $table isup] $start $stop]}]
