@@ -1,5 +1,5 @@
 * Alpnull closed-loop gain at 500 Hz
-.options num_threads=1
+.options num_threads=1 method=gear
 .param ten=10u
 .include common/whole.spice
 

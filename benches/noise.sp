@@ -9,11 +9,20 @@ vin srcp srcn dc 0 ac 1
 rsrcp srcp inp 10k noisy=0
 rsrcn srcn inn 10k noisy=0
 
+* Hold the operating point with a servo into the folding nodes that is open at 40 kHz.
+* Park mode has no DC feedback, so without it the outputs rail on the OTA offset.
+eservo servo 0 outp outn 1
+rservo servo servo_filtered 1e9 noisy=0
+cservo servo_filtered 0 1
+gservo xdut.fp xdut.fn servo_filtered 0 1u
+
 .control
 set num_threads=1
+op
+print v(outp) v(outn)
 noise v(outp, outn) vin lin 1 40k 40k 1
 setplot noise1
-let vn_40k_nv = 1e9 * inoise_spectrum[0]
+let vn_40k_nv = 1e9 * inoise_spectrum
 print vn_40k_nv
 print all > noise_contributors.txt
 rusage

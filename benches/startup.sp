@@ -1,5 +1,5 @@
 * Alpnull start-up in calibrate mode
-.options num_threads=1
+.options num_threads=1 method=gear
 .param calibrate=1 clock=1 supply_start=0
 .include common/parked.spice
 
@@ -11,7 +11,7 @@ rsrcn srcn inn 10k
 
 .control
 set num_threads=1
-save v(xdut.vcm) v(xdut.vrep) v(xdut.vocm) v(xdut.ap) v(xdut.an) v(outp) v(outn)
+save v(xdut.vcm) v(xdut.vrep) v(xdut.vocm) v(xdut.ap) v(xdut.an) v(outp) v(outn) v(xdut.gp) v(xdut.gn)
 tran 100n 300u
 let ota_cm = (v(xdut.ap) + v(xdut.an)) / 2
 let out_cm = (v(outp) + v(outn)) / 2

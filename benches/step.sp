@@ -1,5 +1,5 @@
 * Alpnull step response after calibration
-.options num_threads=1
+.options num_threads=1 method=gear
 .param ten=10u
 .include common/whole.spice
 

@@ -9,6 +9,7 @@ module cal_ctrl (
     output logic       cal,
     output logic       run,
     output logic       done,
+    output logic       strobe,
     output logic [5:0] trim
 );
 
@@ -54,6 +55,15 @@ module cal_ctrl (
                 done <= 1'b1;
             end
         end
+    end
+
+    // Open the comparator clock for the last cycle of each bit only.
+    // The enable changes on the falling edge so that the gated clock has no glitch.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            strobe <= 1'b0;
+        else
+            strobe <= en && !done && (cycle >= 7'(WAIT_CYCLES)) && (cycle[3:0] == 4'(BIT_CYCLES - 2));
     end
 
 endmodule

@@ -10,22 +10,21 @@ set channel [open $path r]
 set lines [split [read $channel] \n]
 close $channel
 
-# Collect the output noise of each device
+# Collect the output noise power of each device, leaving out its parts
 set contributions {}
-set total ""
 foreach line $lines {
-    if {[regexp {^\s*onoise_(\S+)\s*=\s*(\S+)} $line -> device value]} {
-        if {![string is double -strict $value]} {
-            error "post_noise: unreadable value for $device: $value"
-        }
-        if {$device eq "spectrum"} {
-            set total $value
-        } else {
-            lappend contributions [list $device $value]
-        }
+    if {![regexp {^\s*onoise[._](\S+)\s*=\s*(\S+)} $line -> device value]} {
+        continue
     }
+    if {$device eq "spectrum" || [regexp {(\.(id|1overf|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_(thermal|1overf))$} $device]} {
+        continue
+    }
+    if {![string is double -strict $value]} {
+        error "post_noise: unreadable value for $device: $value"
+    }
+    lappend contributions [list $device $value]
 }
-if {$total eq "" || [llength $contributions] == 0} {
+if {[llength $contributions] == 0} {
     error "post_noise: no output noise contributions in $path"
 }
 
@@ -33,9 +32,12 @@ if {$total eq "" || [llength $contributions] == 0} {
 set ranked [lsort -real -decreasing -index 1 $contributions]
 set power_total 0.0
 foreach entry $contributions {
-    set power_total [expr {$power_total + [lindex $entry 1] ** 2}]
+    set power_total [expr {$power_total + [lindex $entry 1]}]
+}
+if {$power_total <= 0.0} {
+    error "post_noise: the output noise power is zero"
 }
 foreach entry [lrange $ranked 0 4] {
     lassign $entry device value
-    puts [format "noise contributor %s: %.1f %% of the output noise power" $device [expr {100.0 * $value ** 2 / $power_total}]]
+    puts [format "noise contributor %s: %.1f %% of the output noise power" $device [expr {100.0 * $value / $power_total}]]
 }

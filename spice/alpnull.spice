@@ -1,12 +1,13 @@
 * Alpnull amplifier top
 
-.subckt alpnull vdd vss inp inn outp outn ibias clk run cal trim5 trim4 trim3 trim2 trim1 trim0 cmp_out
+.subckt alpnull vdd vss inp inn outp outn ibias clk run cal strobe trim5 trim4 trim3 trim2 trim1 trim0 cmp_out
 
 * Digital input buffers
 xbuf_clk clk vss vss vdd vdd clk_i sky130_fd_sc_hd__buf_2
 xbuf_run run vss vss vdd vdd run_i sky130_fd_sc_hd__buf_2
 xbuf_cal cal vss vss vdd vdd cal_i sky130_fd_sc_hd__buf_2
 xinv_cal cal_i vss vss vdd vdd calb_i sky130_fd_sc_hd__inv_2
+xbuf_strobe strobe vss vss vdd vdd strobe_i sky130_fd_sc_hd__buf_2
 xbuf_t5 trim5 vss vss vdd vdd t5_i sky130_fd_sc_hd__buf_2
 xbuf_t4 trim4 vss vss vdd vdd t4_i sky130_fd_sc_hd__buf_2
 xbuf_t3 trim3 vss vss vdd vdd t3_i sky130_fd_sc_hd__buf_2
@@ -25,8 +26,9 @@ xinput vdd vss inp inn chp chn fbp fbn gp gn vcm cal_i calb_i inputnet
 xota vdd vss gp gn ap an ib_ota vrep fp fn ota
 xdac vdd vss ib_dac t0_i t1_i t2_i t3_i t4_i t5_i cal_i fp fn trimdac
 
-* Four-path network, R_S and phase generator
-xnpath vdd vss ap an bp bn clk_i run_i cal_i cks cksb cko ckob npath
+* Four-path network, R_S and phase generator, whose divider stops while run is low
+xand_npath clk_i run_i vss vss vdd vdd clk_npath sky130_fd_sc_hd__and2_1
+xnpath vdd vss ap an bp bn clk_npath run_i cal_i cks cksb cko ckob npath
 
 * Output chopper into the Miller stage
 xchop_out bp bn sp sn cko ckob vss chopper
@@ -37,8 +39,9 @@ xstage2 vdd vss sp sn outn outp ib_st2 vocm vrep cal_i calb_i stage2
 * Feedback chopper, from the drain that falls with gp
 xchop_fb outn outp fbp fbn cks cksb vss chopper
 
-* Calibration comparator on node a
-xcmp vdd vss ap an clk_i cmp_i comparator
+* Calibration comparator on node a, clocked once for each trim decision
+xand_cmp clk_i strobe_i vss vss vdd vdd clk_cmp sky130_fd_sc_hd__and2_1
+xcmp vdd vss ap an clk_cmp cmp_i comparator
 xbuf_cmp cmp_i vss vss vdd vdd cmp_out sky130_fd_sc_hd__buf_2
 
 * Estimated wire loads

@@ -3,7 +3,7 @@
 
 module cal_ctrl_cosim (
     input  logic [3:0] din,
-    output logic [8:0] dout
+    output logic [9:0] dout
 );
 
     cal_ctrl controller (
@@ -14,6 +14,7 @@ module cal_ctrl_cosim (
         .cal  (dout[0]),
         .run  (dout[1]),
         .done (dout[2]),
+        .strobe(dout[9]),
         .trim (dout[8:3])
     );
 

@@ -4,13 +4,15 @@
 module cal_ctrl_tb;
 
     logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       rst_n = 1'b1;
     logic       en = 1'b0;
     logic       cmp;
     logic       cal;
     logic       run;
     logic       done;
+    logic       strobe;
     logic [5:0] trim;
+    int         strobes;
     real        offset_code;
     int         passed = 0;
     int         failed = 0;
@@ -19,8 +21,14 @@ module cal_ctrl_tb;
 
     always #3125 clk = ~clk;
 
-    // Comparator sees the offset less the code, half a step low while cal is high
-    always_comb cmp = (offset_code - real'(trim) + (cal ? 0.5 : 0.0)) > 0.0;
+    // Comparator decides on the rising edge while strobe is high, half a step low while cal is high
+    initial cmp = 1'b0;
+    always @(posedge clk) begin
+        if (strobe) begin
+            cmp <= (offset_code - real'(trim) + (cal ? 0.5 : 0.0)) > 0.0;
+            strobes++;
+        end
+    end
 
     task automatic check(input string name, input logic condition);
         if (condition) begin
@@ -37,6 +45,7 @@ module cal_ctrl_tb;
         offset_code = offset;
         @(negedge clk) en = 1'b1;
         cycles = 0;
+        strobes = 0;
         while (!done && cycles < 200) begin
             @(posedge clk) #1;
             cycles++;
@@ -44,6 +53,7 @@ module cal_ctrl_tb;
         check($sformatf("done after 128 cycles for %0.2f (took %0d)", offset, cycles), cycles == 128);
         check($sformatf("code %0d for %0.2f", expected, offset), trim == 6'(expected));
         check("run after done", run && !cal);
+        check($sformatf("six comparator strobes (saw %0d)", strobes), strobes == 6);
         repeat (20) @(posedge clk);
         check("code holds", trim == 6'(expected));
         @(negedge clk) en = 1'b0;
@@ -53,8 +63,9 @@ module cal_ctrl_tb;
 
     initial begin
         offset_code = 0.0;
+        #1 rst_n = 1'b0;
         @(posedge clk) #1;
-        check("reset state", cal === 1'b1 && run === 1'b0 && done === 1'b0 && trim === 6'b100000);
+        check("reset state", cal === 1'b1 && run === 1'b0 && done === 1'b0 && strobe === 1'b0 && trim === 6'b100000);
         @(negedge clk) rst_n = 1'b1;
         repeat (3) @(posedge clk);
         check("idle until en", cal && !run && !done && trim == 6'b100000);

@@ -20,14 +20,15 @@ ven en_source 0 pwl(0 0 {ten} 0 {ten+10n} {vdd})
 * Calibration controller in Icarus
 aadc [cmp_out en_source rst_source clk] [dcmp den drst dclk] tobits
 .model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
-actl [dcmp den drst dclk] [d5 d4 d3 d2 d1 d0 ddone drun dcal] controller
+actl [dcmp den drst dclk] [dstrobe d5 d4 d3 d2 d1 d0 ddone drun dcal] controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_ctrl.vvp"]
-adac [dcal drun ddone d5 d4 d3 d2 d1 d0] [cal_d run_d done t5_d t4_d t3_d t2_d t1_d t0_d] tolevels
+adac [dcal drun ddone dstrobe d5 d4 d3 d2 d1 d0] [cal_d run_d done strobe_d t5_d t4_d t3_d t2_d t1_d t0_d] tolevels
 .model tolevels dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
 * Control lines into the amplifier
 rcal cal_d cal 100
 rrun run_d run 100
+rstrobe strobe_d strobe 100
 rt5 t5_d trim5 100
 rt4 t4_d trim4 100
 rt3 t3_d trim3 100
@@ -36,6 +37,6 @@ rt1 t1_d trim1 100
 rt0 t0_d trim0 100
 
 * Amplifier and its next stage
-xdut vdd vss inp inn outp outn ibias clk run cal trim5 trim4 trim3 trim2 trim1 trim0 cmp_out alpnull
+xdut vdd vss inp inn outp outn ibias clk run cal strobe trim5 trim4 trim3 trim2 trim1 trim0 cmp_out alpnull
 cloadp outp vss 5p
 cloadn outn vss 5p
