@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/rtl/cal_ctrl.vvp
 
-.PHONY: all netlists rtl typ corners mc test check symbols clean
+.PHONY: all netlists rtl typ corners mc inject test check symbols clean
 
 all: netlists rtl
 
@@ -43,6 +43,12 @@ mc: netlists rtl
 build/rtl/cal_ctrl_tb.vvp: rtl/cal_ctrl.sv tb/cal_ctrl_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ tb/cal_ctrl_tb.sv rtl/cal_ctrl.sv
+
+# Known 20 uV read back at typical, kept out of CI for its length
+inject: netlists rtl
+	@mkdir -p runs
+	signoff sim benches/inject.toml inject --corner tt_1v80_27c > runs/inject_tt_1v80_27c.txt 2>&1; \
+	status=$$?; cat runs/inject_tt_1v80_27c.txt; echo "exit status $$status" >> runs/inject_tt_1v80_27c.txt; exit $$status
 
 test: rtl build/rtl/cal_ctrl_tb.vvp
 	tclsh tests/all.tcl

@@ -15,6 +15,7 @@ eservo servo 0 outp outn 1
 rservo servo servo_filtered 1e9 noisy=0
 cservo servo_filtered 0 1
 gservo xdut.fp xdut.fn servo_filtered 0 1u
+.nodeset v(outp)=0.6 v(outn)=0.6
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ rsrcn srcn inn 10k
 .control
 set num_threads=1
 save v(outp) v(outn) v(done) v(en_source)
-tran 200n 3.6m
+tran 200n 3.05m
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

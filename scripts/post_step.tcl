@@ -13,7 +13,7 @@ if {[dict get $record done] + 1e-3 > $step_time} {
 
 # Average per chop period before and after the step
 set initial [measure::mean $times $output [expr {$step_time - 10 * $period}] $step_time]
-set after [measure::period_averages $times $output $step_time $period 60]
-set final [measure::mean $times $output [expr {$step_time + 50 * $period}] [expr {$step_time + 60 * $period}]]
+set after [measure::period_averages $times $output $step_time $period 40]
+set final [measure::mean $times $output [expr {$step_time + 30 * $period}] [expr {$step_time + 40 * $period}]]
 measure::report overshoot_pct [measure::overshoot_pct $after $initial $final]
 measure::report step_gain [expr {($final - $initial) / 2e-3}]

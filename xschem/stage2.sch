@@ -385,3 +385,22 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 900 0 0 {name=CM2 model=cap_mim_m3_1 W=30 
 C {lab_pin.sym} 900 870 0 1 {name=l79 lab=gn}
 C {lab_pin.sym} 900 930 0 1 {name=l80 lab=on}
 T {Cm 30 pF, bottom plate on the output} 940 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 900 0 0 {name=MNSO
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 470 870 0 1 {name=lso1 lab=op}
+C {lab_pin.sym} 430 900 0 0 {name=lso2 lab=cal}
+C {lab_pin.sym} 470 930 0 1 {name=lso3 lab=on}
+C {lab_pin.sym} 470 900 0 1 {name=lso4 lab=vss}
+T {W 2 um: shorts the outputs while cal is high, so Cfb holds no stage-2 offset} 490 940 0 0 0.15 0.15 {}

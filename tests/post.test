@@ -1,0 +1,117 @@
+# Tests of the bench post scripts on made-up records
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set scripts [file join $here .. scripts]
+set cases [file join $here cases]
+
+# Write a record in the wrdata layout
+proc write_record {directory file names step stop script} {
+    set channel [open [file join $directory $file] w]
+    puts $channel " [join $names {  }]"
+    for {set index 0} {$index * $step <= $stop + 1e-15} {incr index} {
+        set t [expr {$index * $step}]
+        puts $channel " [join [apply [list t $script] $t] {  }]"
+    }
+    close $channel
+}
+
+# Run a post script in a bench folder and return its figures
+proc run_post {script directory} {
+    global env scripts
+    set env(SIGNOFF_DIR) $directory
+    set output [exec [info nameofexecutable] [file join $scripts $script] 2>@1]
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc fresh_directory {} {
+    set directory [file join [temporaryDirectory] post[clock clicks]]
+    file mkdir $directory
+    return $directory
+}
+
+# Amplifier record: enable at 10 us, done at 810 us, 100 mV out for 1 mV in
+proc amp_record {t} {
+    set pi [expr {acos(-1)}]
+    set input [expr {1e-3 * sin(2 * $pi * 500 * $t)}]
+    set output [expr {0.1 * sin(2 * $pi * 500 * $t) + 0.004 * sin(2 * $pi * 40e3 * $t)}]
+    set done [expr {$t > 810e-6 ? 1.8 : 0.0}]
+    set enable [expr {$t > 10e-6 ? 1.8 : 0.0}]
+    return [list $t $input $output $done $enable 30e-6]
+}
+
+test amp-figures {gain, calibration time and supply of a known record} -body {
+    set directory [fresh_directory]
+    write_record $directory amp.dat {time vsrc vout v(done) v(en_source) isup} 1e-6 5.9e-3 {amp_record $t}
+    set figures [run_post post_amp.tcl $directory]
+    list [near [dict get $figures gain_db] 40.0 0.01] [near [dict get $figures cal_time_ms] 0.8 0.002] \
+        [near [dict get $figures supply_ua] 30.0 0.01]
+} -result {1 1 1}
+
+test amp-never-done {a record where done never rises fails} -body {
+    set directory [fresh_directory]
+    write_record $directory amp.dat {time vsrc vout v(done) v(en_source) isup} 1e-6 2e-3 {list $t 0 0 0 1.8 0}
+    run_post post_amp.tcl $directory
+} -returnCodes error -match glob -result {*calibration never finished*}
+
+test amp-missing {a missing record fails} -body {
+    run_post post_amp.tcl [fresh_directory]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test offset-known {2 mV at the output over ripple reads as 20 uV} -body {
+    set directory [fresh_directory]
+    write_record $directory offset.dat {time vout v(done) v(en_source)} 1e-7 2.1e-3 \
+        {list $t [expr {2e-3 + 1e-3 * sin(2 * acos(-1) * 40e3 * $t)}] [expr {$t > 810e-6 ? 1.8 : 0}] 1.8}
+    set figures [run_post post_offset.tcl $directory]
+    list [near [dict get $figures amp_offset_uv] 20.0 0.01] [near [dict get $figures ripple_mvpp] 2.0 0.001]
+} -result {1 1}
+
+test offset-sign {a negative output offset stays negative} -body {
+    set directory [fresh_directory]
+    write_record $directory offset.dat {time vout v(done) v(en_source)} 1e-7 2.1e-3 \
+        {list $t [expr {-2e-3 + 1e-3 * sin(2 * acos(-1) * 40e3 * $t)}] [expr {$t > 810e-6 ? 1.8 : 0}] 1.8}
+    near [dict get [run_post post_offset.tcl $directory] amp_offset_uv] -20.0 0.01
+} -result 1
+
+test offset-garbled {a garbled record fails} -body {
+    set directory [fresh_directory]
+    file copy [file join $cases table_garbled.dat] [file join $directory offset.dat]
+    run_post post_offset.tcl $directory
+} -returnCodes error -match glob -result {*not a number*}
+
+proc startup_record {t fast slow} {
+    set slow_node [expr {1.0 * (1 - exp(-$t / $slow))}]
+    set fast_node [expr {1.0 * (1 - exp(-$t / $fast))}]
+    return [list $t $slow_node 0.6 0.6 $fast_node 0.6]
+}
+
+test startup-worst {the slowest node sets the settling time in either order} -body {
+    set results {}
+    foreach {first second} {10e-6 30e-6 30e-6 10e-6} {
+        set directory [fresh_directory]
+        write_record $directory startup.dat {time v(xdut.vcm) v(xdut.vrep) v(xdut.vocm) ota_cm out_cm} 1e-7 300e-6 \
+            "startup_record \$t $first $second"
+        lappend results [dict get [run_post post_startup.tcl $directory] settle_us]
+    }
+    lassign $results one two
+    list [expr {$one == $two}] [expr {$one > 195 && $one < 210}]
+} -result {1 1}
+
+test startup-missing {a missing record fails} -body {
+    run_post post_startup.tcl [fresh_directory]
+} -returnCodes error -match glob -result {*cannot read*}
+
+file delete -force {*}[glob -nocomplain -directory [temporaryDirectory] post*]
+cleanupTests
