@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/rtl/cal_ctrl.vvp
 
-.PHONY: all netlists rtl typ corners mc inject test check symbols clean
+.PHONY: all netlists rtl typ corners mc offset inject test check symbols clean
 
 all: netlists rtl
 
@@ -37,8 +37,14 @@ typ corners: netlists rtl
 # Mismatch set at typical, recorded whether it passes or not
 mc: netlists rtl
 	@mkdir -p runs
-	signoff sim $(CONFIG) offset cal --corner tt_1v80_27c --samples $(MC_SAMPLES) > runs/mc_tt_1v80_27c.txt 2>&1; \
+	signoff sim benches/offset.toml offset cal --corner tt_1v80_27c --samples $(MC_SAMPLES) > runs/mc_tt_1v80_27c.txt 2>&1; \
 	status=$$?; cat runs/mc_tt_1v80_27c.txt; echo "exit status $$status" >> runs/mc_tt_1v80_27c.txt; exit $$status
+
+# Offset and ripple at one corner without mismatch, kept out of CI for its length
+offset: netlists rtl
+	@mkdir -p runs
+	signoff sim benches/offset.toml offset --corner $(CORNER) --samples 0 > runs/offset_$(CORNER).txt 2>&1; \
+	status=$$?; cat runs/offset_$(CORNER).txt; echo "exit status $$status" >> runs/offset_$(CORNER).txt; exit $$status
 
 build/rtl/cal_ctrl_tb.vvp: rtl/cal_ctrl.sv tb/cal_ctrl_tb.sv
 	@mkdir -p $(@D)

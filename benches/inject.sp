@@ -3,28 +3,21 @@
 .param ten=10u
 .include common/whole.spice
 
-* Electrodes 20 uV apart through 10 kOhm per side
-vsrcp srcp 0 dc 0.45
-vsrcn srcn 0 dc 0.45
+* Electrodes at rest, then 20 uV apart from 2.1 ms, through 10 kOhm per side
+vsrcp srcp 0 pwl(0 0.45 2.1m 0.45 2.11m 0.45001)
+vsrcn srcn 0 pwl(0 0.45 2.1m 0.45 2.11m 0.44999)
 rsrcp srcp inp 10k
 rsrcn srcn inn 10k
 
 .control
 set num_threads=1
+save v(outp) v(outn) v(done) v(en_source)
+tran 200n 3.4m
+let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(outp) v(outn) v(done) v(en_source)
-
-* Run once at rest and once with the known input
-tran 200n 2.1m
-let vout = v(outp) - v(outn)
-wrdata rest.dat vout v(done) v(en_source)
-alter vsrcp dc = 0.45001
-alter vsrcn dc = 0.44999
-tran 200n 2.1m
-let vout = v(outp) - v(outn)
-wrdata injected.dat vout v(done) v(en_source)
+wrdata inject.dat vout v(done) v(en_source)
 rusage
 .endc
 .end

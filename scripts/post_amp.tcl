@@ -10,8 +10,10 @@ set supply [lindex [measure::column $table v(en_source)] end]
 set enable [lindex [measure::crossings $times [measure::column $table v(en_source)] [expr {$supply / 2}] rise] 0]
 measure::report cal_time_ms [expr {($done - $enable) * 1e3}]
 
-# Measure two signal periods from 1 ms after done
+# Measure two signal periods from 1 ms after done, at the pins and from the source
 set start [expr {$done + 1e-3}]
 set stop [expr {$start + 2 / 500.0}]
-measure::report gain_db [measure::gain_db $times [measure::column $table vsrc] [dict get $record vout] 500 $start 2]
+set output [dict get $record vout]
+measure::report gain_db [measure::gain_db $times [measure::column $table vin] $output 500 $start 2]
+measure::report gain_source_db [measure::gain_db $times [measure::column $table vsrc] $output 500 $start 2]
 measure::report supply_ua [expr {1e6 * [measure::mean $times [measure::column $table isup] $start $stop]}]

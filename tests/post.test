@@ -45,24 +45,25 @@ proc fresh_directory {} {
 # Amplifier record: enable at 10 us, done at 810 us, 100 mV out for 1 mV in
 proc amp_record {t} {
     set pi [expr {acos(-1)}]
-    set input [expr {1e-3 * sin(2 * $pi * 500 * $t)}]
+    set source [expr {1e-3 * sin(2 * $pi * 500 * $t)}]
+    set pins [expr {0.5e-3 * sin(2 * $pi * 500 * $t)}]
     set output [expr {0.1 * sin(2 * $pi * 500 * $t) + 0.004 * sin(2 * $pi * 40e3 * $t)}]
     set done [expr {$t > 810e-6 ? 1.8 : 0.0}]
     set enable [expr {$t > 10e-6 ? 1.8 : 0.0}]
-    return [list $t $input $output $done $enable 30e-6]
+    return [list $t $source $pins $output $done $enable 30e-6]
 }
 
-test amp-figures {gain, calibration time and supply of a known record} -body {
+test amp-figures {gain at the pins and from the source, calibration time and supply of a known record} -body {
     set directory [fresh_directory]
-    write_record $directory amp.dat {time vsrc vout v(done) v(en_source) isup} 1e-6 5.9e-3 {amp_record $t}
+    write_record $directory amp.dat {time vsrc vin vout v(done) v(en_source) isup} 1e-6 5.9e-3 {amp_record $t}
     set figures [run_post post_amp.tcl $directory]
-    list [near [dict get $figures gain_db] 40.0 0.01] [near [dict get $figures cal_time_ms] 0.8 0.002] \
-        [near [dict get $figures supply_ua] 30.0 0.01]
-} -result {1 1 1}
+    list [near [dict get $figures gain_db] 46.021 0.01] [near [dict get $figures gain_source_db] 40.0 0.01] \
+        [near [dict get $figures cal_time_ms] 0.8 0.002] [near [dict get $figures supply_ua] 30.0 0.01]
+} -result {1 1 1 1}
 
 test amp-never-done {a record where done never rises fails} -body {
     set directory [fresh_directory]
-    write_record $directory amp.dat {time vsrc vout v(done) v(en_source) isup} 1e-6 2e-3 {list $t 0 0 0 1.8 0}
+    write_record $directory amp.dat {time vsrc vin vout v(done) v(en_source) isup} 1e-6 2e-3 {list $t 0 0 0 0 1.8 0}
     run_post post_amp.tcl $directory
 } -returnCodes error -match glob -result {*calibration never finished*}
 
