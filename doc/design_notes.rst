@@ -25,6 +25,23 @@ Simulation time of the whole-circuit benches
    strobe, a divider clock gated by run, and ngspice's device bypass brought calibrate mode down to
    about 29 points per microsecond.
 
+Gain read from the source loses 0.28 dB
+   The first amp run read 39.715 dB from the source EMF (tt_1v80_27c, reltol 1e-4). The chopped
+   input capacitors are a switched-capacitor load of about 1/(4 f_chop Cin) = 300 kOhm per side,
+   which divides the 10 kOhm source by 3 %. The amp bench now prints gain_db at the pins and
+   gain_source_db from the source, so the loading of a given electrode stays visible.
+
+Device bypass broke the operating point
+   ngspice's bypass option cut the transient time by about a quarter, but with it the operating
+   point of the parked amplifier settled with every kit buffer at mid-supply. It is not used.
+
+Simulation time against the CI budget
+   Eight ngspice runs at once run about half as fast each as one alone on this machine, so the 24
+   offset runs of 2.1 ms would take CI past its time. The offset bench runs through make offset and
+   make mc instead, and its row stands in signoff/pending. The other benches run at reltol 1e-3,
+   which roughly halves the Newton iterations. At tt_1v80_27c the offset bench read 0.49 uV at
+   reltol 1e-4 and 0.00 uV at 1e-3, and its ripple 0.55 and 0.35 mVpp.
+
 Oscillating follower in the cal bench
    The first cal bench closed the OTA in unity gain through the bench's own feedback and oscillated
    at about 1 MHz, which cost 1,100 time points per microsecond. Feeding back a twentieth of the

@@ -52,7 +52,8 @@ reading of the plan added the last three rows. Where no run covers a row yet, th
        the 500 Hz bin and 3 to 11 uV into the offset.
      - moderate
      - Every measurement window opens at least 1 ms after done.
-     - The amp, offset and step benches; the inject bench reads back a known 20 uV.
+     - The amp and step benches in CI; the offset bench and the inject bench, which reads back a
+       known 20 uV, through make offset and make inject outside CI.
    * - 7
      - The noise budget left out flicker noise at 40 kHz, which brings the estimate to 55 to
        58 nV/rtHz at ff_1v98_70c.
@@ -74,8 +75,9 @@ reading of the plan added the last three rows. Where no run covers a row yet, th
      - The default reltol of 1e-3 allows about 0.9 mV of error per output node against a 2 mV
        output-referred offset budget.
      - minor
-     - reltol = 1e-4 in every bench.
-     - The inject bench.
+     - reltol = 1e-4 was set first. CI now runs at 1e-3 to fit its time, after the offset bench at
+       tt_1v80_27c read 0.49 uV at 1e-4 and 0.00 uV at 1e-3.
+     - The inject bench through make inject, at the reltol of the configuration.
    * - 11
      - The plan called gm1/I proportional to absolute temperature; it is the DAC span I_FS/gm1.
      - minor
@@ -86,16 +88,19 @@ reading of the plan added the last three rows. Where no run covers a row yet, th
        The charge is trapped when cal falls and acts as millivolts of extra OTA offset until the
        pseudo-resistors bleed it away.
      - serious
-     - Not fixed yet. An output short switch, opened after the reset switches, is the planned fix.
-     - No run covers it yet. It is listed in signoff/pending.
+     - A switch in stage 2 shorts the outputs while cal is high and opens with the clamps and the
+       reset switches. Stage 2 is slow against that edge, so the outputs cannot move first.
+     - No run puts a stage-2 offset through the hand-over yet. It is listed in signoff/pending.
    * - 13
      - An electrode common-mode step from 0.6 to 0.3 V after calibration moves the OTA inputs by
        about 0.27 V and can starve the input pair.
      - serious
-     - NMOS input pair with its inputs at about 1.0 V, reset switches that work there.
+     - NMOS input pair with its inputs at about 1.0 V (vcm 0.91 to 1.08 V over corners), and
+       transmission-gate reset switches.
      - No bench steps the common mode yet. It is listed in signoff/pending.
    * - 14
      - No bench checks that the trim DAC spans 16 mV at the OTA input; a halved span passes every row.
      - moderate
-     - Not fixed yet. A bench that forces codes 0 and 63 and prints the span is planned.
-     - No run covers it yet. It is listed in signoff/pending.
+     - The dacspan bench forces codes 0 and 63 around the OTA and prints half the offset change.
+     - The project's own row dac_span (at least 16 mV) at every corner. Calibration runs with 16 mV
+       inserted at the OTA input are not built yet and are listed in signoff/pending.

@@ -299,9 +299,9 @@ C {lab_pin.sym} 2380 300 0 0 {name=l58 lab=nb}
 C {lab_pin.sym} 2420 330 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 2420 300 0 1 {name=l60 lab=vss}
 T {1 unit: 0.25 uA for the PMOS cascode bias} 2440 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=MNV
+C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=MNV1
 W=0.42
-L=20
+L=6.67
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -313,11 +313,47 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 270 0 1 {name=l61 lab=vnc}
-C {lab_pin.sym} 2780 300 0 0 {name=l62 lab=vnc}
-C {lab_pin.sym} 2820 330 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 2820 300 0 1 {name=l64 lab=vss}
-T {W/L 1/48 at 0.5 uA: sinks at Vds about 0.35 V} 2840 340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2820 270 0 1 {name=lMNV1d lab=vnc}
+C {lab_pin.sym} 2780 300 0 0 {name=lMNV1g lab=vnc}
+C {lab_pin.sym} 2820 330 0 1 {name=lMNV1s lab=vnc1}
+C {lab_pin.sym} 2820 300 0 1 {name=lMNV1b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=MNV2
+W=0.42
+L=6.67
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 370 0 1 {name=lMNV2d lab=vnc1}
+C {lab_pin.sym} 2780 400 0 0 {name=lMNV2g lab=vnc}
+C {lab_pin.sym} 2820 430 0 1 {name=lMNV2s lab=vnc2}
+C {lab_pin.sym} 2820 400 0 1 {name=lMNV2b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 500 0 0 {name=MNV3
+W=0.42
+L=6.67
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 470 0 1 {name=lMNV3d lab=vnc2}
+C {lab_pin.sym} 2780 500 0 0 {name=lMNV3g lab=vnc}
+C {lab_pin.sym} 2820 530 0 1 {name=lMNV3s lab=vss}
+C {lab_pin.sym} 2820 500 0 1 {name=lMNV3b lab=vss}
+T {three in series, W/L 0.42/20 in all at 0.5 uA: sinks at Vds about 0.35 V; L 6.67 each keeps them out of the model bin that fails at ss} 2840 540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNC1
 W=2
 L=1
