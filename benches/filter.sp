@@ -1,5 +1,5 @@
 Four-path core rejection
-.options num_threads=1 method=gear
+.options num_threads=1 method=gear reltol=1e-4
 * Use Gear integration because trapezoidal steps of 0.1 us can flip the counter latches numerically.
 
 * Supply and controls

@@ -1,5 +1,5 @@
 * Alpnull read-back of a known 20 uV input
-.options num_threads=1 method=gear
+.options num_threads=1 method=gear reltol=1e-4
 .param ten=10u
 .include common/whole.spice
 

@@ -38,9 +38,14 @@ Device bypass broke the operating point
 Simulation time against the CI budget
    Eight ngspice runs at once run about half as fast each as one alone on this machine, so the 24
    offset runs of 2.1 ms would take CI past its time. The offset bench runs through make offset and
-   make mc instead, and its row stands in signoff/pending. The other benches run at reltol 1e-3,
-   which roughly halves the Newton iterations. At tt_1v80_27c the offset bench read 0.49 uV at
-   reltol 1e-4 and 0.00 uV at 1e-3, and its ripple 0.55 and 0.35 mVpp.
+   make mc instead, and its row stands in signoff/pending. The benches that only need millivolts
+   run at reltol 1e-3, which roughly halves the Newton iterations. At tt_1v80_27c the gain from the
+   source read 39.715 dB at reltol 1e-4 and 39.749 dB at 1e-3.
+
+Filter rejection lost at reltol 1e-3
+   At reltol 1e-3 the filter bench read 8.8 to 15 dB of rejection, because the DC response it
+   measures is about 0.1 mV on a 0.6 V common mode. The filter, offset and inject benches set
+   reltol 1e-4 in their own options, and the filter reads 36.3 dB again at tt_1v80_27c.
 
 Oscillating follower in the cal bench
    The first cal bench closed the OTA in unity gain through the bench's own feedback and oscillated

@@ -75,9 +75,9 @@ reading of the plan added the last three rows. Where no run covers a row yet, th
      - The default reltol of 1e-3 allows about 0.9 mV of error per output node against a 2 mV
        output-referred offset budget.
      - minor
-     - reltol = 1e-4 was set first. CI now runs at 1e-3 to fit its time, after the offset bench at
-       tt_1v80_27c read 0.49 uV at 1e-4 and 0.00 uV at 1e-3.
-     - The inject bench through make inject, at the reltol of the configuration.
+     - reltol = 1e-4 in the offset, inject and filter benches. The others run at 1e-3 to fit CI's
+       time, after the gain from the source at tt_1v80_27c read 39.715 dB at 1e-4 and 39.749 dB at 1e-3.
+     - The inject bench through make inject.
    * - 11
      - The plan called gm1/I proportional to absolute temperature; it is the DAC span I_FS/gm1.
      - minor
