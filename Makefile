@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/rtl/cal_ctrl.vvp
 
-.PHONY: all netlists rtl typ corners mc offset inject test check symbols clean
+.PHONY: all netlists rtl typ corners mc offset inject blocks test check symbols clean
 
 all: netlists rtl
 
@@ -55,6 +55,10 @@ inject: netlists rtl
 	@mkdir -p runs
 	signoff sim benches/inject.toml inject --corner tt_1v80_27c > runs/inject_tt_1v80_27c.txt 2>&1; \
 	status=$$?; cat runs/inject_tt_1v80_27c.txt; echo "exit status $$status" >> runs/inject_tt_1v80_27c.txt; exit $$status
+
+# Block benches of the leaf cells at one corner
+blocks: netlists
+	signoff sim benches/blocks.toml ota_block stage2_block comparator bias --corner $(CORNER)
 
 test: rtl build/rtl/cal_ctrl_tb.vvp
 	tclsh tests/all.tcl

@@ -39,6 +39,9 @@ that everything that failed is listed in `signoff/pending`.
 | `make check` | Runs the tcltest tests and the controller testbench, then `signoff run signoff/alpnull.toml` on every bench at every corner. This is the test command of CI. |
 | `make corners CORNER=ss_1v62_0c` | Runs the amp bench at one corner. |
 | `make mc` | Runs 30 fixed-seed mismatch samples of the offset and cal benches at typical and writes them to `runs/mc_tt_1v80_27c.txt`, failures too. |
+| `make offset CORNER=...` | Runs the offset bench at one corner without mismatch and writes `runs/offset_CORNER.txt`. It is too long for CI. |
+| `make inject` | Applies a known 20 uV input after calibration at typical, reads it back and writes `runs/inject_tt_1v80_27c.txt`. |
+| `make blocks CORNER=...` | Runs the block benches of the OTA, stage 2, comparator and bias cells at one corner. |
 
 The first `make` netlists the leaf cells from `xschem/` into `build/netlist/` and compiles the
 controller for ngspice's `d_cosim`.
