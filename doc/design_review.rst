@@ -77,7 +77,7 @@ reading of the plan added the last three rows. Where no run covers a row yet, th
      - minor
      - reltol = 1e-4 in the offset, inject and filter benches. The others run at 1e-3 to fit CI's
        time, after the gain from the source at tt_1v80_27c read 39.715 dB at 1e-4 and 39.749 dB at 1e-3.
-     - The inject bench through make inject.
+     - The inject bench through make inject, which read 19.3 uV back at tt_1v80_27c.
    * - 11
      - The plan called gm1/I proportional to absolute temperature; it is the DAC span I_FS/gm1.
      - minor
