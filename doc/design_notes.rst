@@ -47,6 +47,11 @@ Filter rejection lost at reltol 1e-3
    measures is about 0.1 mV on a 0.6 V common mode. The filter, offset and inject benches set
    reltol 1e-4 in their own options, and the filter reads 36.3 dB again at tt_1v80_27c.
 
+Block benches that never ran
+   signoff runs only the benches that a row reads, so the chopper, OTA, stage-2, comparator and bias
+   benches were skipped in CI. The chopper's on-resistance now has rows of its own (2 kOhm at most),
+   and the other block benches run through make blocks.
+
 Oscillating follower in the cal bench
    The first cal bench closed the OTA in unity gain through the bench's own feedback and oscillated
    at about 1 MHz, which cost 1,100 time points per microsecond. Feeding back a twentieth of the
@@ -77,6 +82,12 @@ Sinks in triode
 CMFB sense drains in triode
    A high-overdrive NMOS diode put the CMFB control node close to the sense sources and gave 60 mV
    of common-mode error at ff_1v98_70c. An LVT diode and LVT sinks fixed it.
+
+Cascode bias device in a bad model bin
+   The NMOS diode of W/L 0.42/20 that biases the OTA's NMOS cascodes falls in a model bin (L 8 to
+   20 um, W 0.42 to 0.55 um) whose output-resistance parameter turns negative at ss_1v62_0c, so
+   every whole-circuit transient at that corner stopped with a step-size failure. Three devices
+   of L 6.67 um in series replace it, and the amp, step and startup benches run at ss again.
 
 Mirrors scaled by fingers drifted with corner
    Mirrors and DAC bits scaled with nf moved the output common mode by 25 to 60 mV and gave a
