@@ -23,31 +23,31 @@ with 1.8 V devices, and the top level is hand-written SPICE.
 Every figure below is from the schematic (leaf cells as transistors, estimated wire loads on the
 top-level nets) and names the run that made it. The limits are the specification's.
 
-Two kinds of run made them. Run A is `.ci/run` on a clean clone of commit faceddc, whose
-`signoff run` took 46 minutes on eight cores. Its ss_1v62_0c whole-circuit transients stopped
-with a step-size failure, traced to a model bin of the OTA's cascode bias device, which commit
-1f57d83 splits into three. Run B is `signoff sim` of single benches on the later commits, at
-the corners named. The offset bench runs outside CI (`make offset`).
+Two kinds of run made them. Run A is `.ci/run` on a clean clone of commit 3c2057a, whose
+`signoff run` ended SIGNOFF OPEN after 42 minutes on eight cores. Run B is `signoff sim` or a
+make target of single benches on the same circuits, at the corners named. The offset bench runs
+outside CI (`make offset`).
 
 | Figure | Limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | Run |
 |---|---|---|---|---|---|
-| Gain at 500 Hz, at the pins (dB) | 39.7 to 40.3 at tt, 39.5 to 40.5 | 40.02 | 40.06 | 39.98 | A; ss in B |
-| Gain at 500 Hz from the 10 kOhm source (dB) | none | 39.75 | 39.75 | 39.74 | A; ss in B |
-| Calibration time after enable (ms) | 2 | 0.80 | 0.80 | 0.80 | A; ss in B |
-| Supply current (uA) | 80 at tt | 21.9 | | 23.1 | A |
-| OTA residual after calibration, 8 samples (mV) | -0.8 to 0.8 | -0.25 to 0.27 | -0.24 to 0.24 | -0.34 to 0.32 | A |
-| OTA offset before trim, 8 samples (mV) | -16 to 16 | -0.71 to 0.01 | -0.67 to 0.04 | -0.77 to -0.03 | A |
+| Gain at 500 Hz, at the pins (dB) | 39.7 to 40.3 at tt, 39.5 to 40.5 | 40.01 | 40.06 | 39.98 | A |
+| Gain at 500 Hz from the 10 kOhm source (dB) | none | 39.74 | 39.75 | 39.74 | A |
+| Calibration time after enable (ms) | 2 | 0.80 | 0.80 | 0.80 | A |
+| Supply current (uA) | 80 at tt | 21.9 | 21.1 | 23.1 | A |
+| OTA residual after calibration, 8 samples (mV) | -0.8 to 0.8 | -0.23 to 0.32 | -0.21 to 0.28 | -0.26 to 0.38 | A |
+| OTA offset before trim, 8 samples (mV) | -16 to 16 | -0.69 to -0.07 | -0.66 to -0.05 | -0.75 to -0.11 | A |
 | Trim span at the OTA input (mV) | at least 16 | 19.7 | 18.1 | 22.3 | A |
 | Input-referred noise at 40 kHz, park mode, .noise estimate (nV/rtHz) | 60 | 43.8 | 40.6 | 49.8 | A |
-| Step overshoot on chop-period averages (%) | 15 | 7.7 | 11.4 | 4.4 | A; ss in B |
-| Smallest CMFB phase margin (deg) | at least 45 | 85.3 | 84.6 | 84.3 | A |
-| Start-up settling in calibrate mode (us) | 200 | 31.3 | 43.8 | 31.3 | A; ss in B |
-| Four-path rejection of DC against 40 kHz (dB) | at least 25 | 36.3 | 37.8 | 33.2 | B |
-| Non-overlap gap between phases (ns) | 20 to 50 in the plan | 28.1 | 29.5 | 28.9 | B |
-| Chopper R_on at 0.45 / 0.3 / 0.6 V (ohm) | 2000 | 547 / 458 / 721 | 823 / 585 / 1632 | 450 / 404 / 523 | B |
+| Step overshoot on chop-period averages (%) | 15 | 7.1 | 11.4 | 4.4 | A |
+| Smallest CMFB phase margin (deg) | at least 45 | 85.3 | 84.8 | 84.3 | A |
+| Start-up settling in calibrate mode (us) | 200 | 31.3 | 43.8 | 31.3 | A |
+| Four-path rejection of DC against 40 kHz (dB) | at least 25 | 36.3 | 37.8 | 33.2 | A |
+| Non-overlap gap between phases (ns) | 20 to 50 in the plan | 28.1 | 29.5 | 28.9 | A |
+| Chopper R_on at 0.45 / 0.6 V (ohm) | 2000 | 547 / 721 | 823 / 1632 | 450 / 523 | A |
+| Chopper R_on at 0.3 V (ohm) | none | 458 | 585 | 404 | B |
 | Amplifier offset, no mismatch (uV) | -20 to 20 | 0.00 | not run | not run | B, reltol 1e-3 |
 | Output ripple, no mismatch (mVpp) | 5 (stretch) | 0.35 | not run | not run | B, reltol 1e-3 |
-| Read-back of a known 20 uV input (uV) | within 2 uV | 19.3 | not run | not run | `make inject`, reltol 1e-4 |
+| Read-back of a known 20 uV input (uV) | within 2 uV | 19.3 | not run | not run | `make inject` |
 
 The amplifier offset with mismatch, the model rows, the logic's flow rows, the drawn core and the
 planted faults are not built or not run yet. `signoff/pending` lists each with its reason.
