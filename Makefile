@@ -4,12 +4,13 @@ CELLS := bias chopper comparator inputnet npath ota stage2 trimdac
 CONFIG := signoff/alpnull.toml
 CORNER ?= tt_1v80_27c
 MC_SAMPLES ?= 30
+JOBS ?= 8
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/rtl/cal_ctrl.vvp
 
-.PHONY: all netlists rtl typ corners mc offset inject blocks test check symbols clean
+.PHONY: all netlists rtl typ corners mc offset inject cmstep crossings blocks layout extract test check symbols clean
 
 all: netlists rtl
 
@@ -37,13 +38,13 @@ typ corners: netlists rtl
 # Mismatch set at typical, recorded whether it passes or not
 mc: netlists rtl
 	@mkdir -p runs
-	signoff sim benches/offset.toml offset cal --corner tt_1v80_27c --samples $(MC_SAMPLES) > runs/mc_tt_1v80_27c.txt 2>&1; \
+	signoff sim -j $(JOBS) $(CONFIG) offset cal --corner tt_1v80_27c --samples $(MC_SAMPLES) > runs/mc_tt_1v80_27c.txt 2>&1; \
 	status=$$?; cat runs/mc_tt_1v80_27c.txt; echo "exit status $$status" >> runs/mc_tt_1v80_27c.txt; exit $$status
 
-# Offset and ripple at one corner without mismatch, kept out of CI for its length
+# Offset and ripple at one corner without mismatch
 offset: netlists rtl
 	@mkdir -p runs
-	signoff sim benches/offset.toml offset --corner $(CORNER) --samples 0 > runs/offset_$(CORNER).txt 2>&1; \
+	signoff sim $(CONFIG) offset --corner $(CORNER) --samples 0 > runs/offset_$(CORNER).txt 2>&1; \
 	status=$$?; cat runs/offset_$(CORNER).txt; echo "exit status $$status" >> runs/offset_$(CORNER).txt; exit $$status
 
 build/rtl/cal_ctrl_tb.vvp: rtl/cal_ctrl.sv tb/cal_ctrl_tb.sv
@@ -56,17 +57,53 @@ inject: netlists rtl
 	signoff sim benches/inject.toml inject --corner tt_1v80_27c > runs/inject_tt_1v80_27c.txt 2>&1; \
 	status=$$?; cat runs/inject_tt_1v80_27c.txt; echo "exit status $$status" >> runs/inject_tt_1v80_27c.txt; exit $$status
 
+# Common-mode step at the three corners, kept out of CI for its length
+cmstep: netlists rtl
+	@mkdir -p runs
+	signoff sim benches/records.toml $@ --samples 0 > runs/$@.txt 2>&1; \
+	status=$$?; cat runs/$@.txt; echo "exit status $$status" >> runs/$@.txt; exit $$status
+
+# Shortest bench of each block at the crossings of the supply, temperature and passive ranges, recorded whether it passes or not
+CROSSING_BENCHES := chopper filter cmfb startup noise dacspan ota_block stage2_block comparator bias
+CROSSINGS := "ff_1v98_70c --at vdd=1.62 --at temp=70" "ss_1v62_0c --at temp=70" "ff_1v98_70c --at temp=0" \
+	ss_1v62_0c_rclow ff_1v98_70c_rchigh
+
+crossings: netlists
+	@mkdir -p runs
+	@: > runs/crossings.txt; status=0; \
+	for crossing in $(CROSSINGS); do \
+		echo "crossing $$crossing" | tee -a runs/crossings.txt; \
+		signoff sim -j 2 benches/crossings.toml $(CROSSING_BENCHES) --corner $$crossing >> runs/crossings.txt 2>&1 || status=1; \
+	done; \
+	cat runs/crossings.txt; echo "exit status $$status" >> runs/crossings.txt; exit $$status
+
 # Block benches of the leaf cells at one corner
 blocks: netlists
 	signoff sim benches/blocks.toml ota_block stage2_block comparator bias --corner $(CORNER)
+
+# Drawn four-path core
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/npath.gds
+
+build/layout/npath.gds: layout/npath.tcl
+	@mkdir -p $(@D)
+	rm -f $(@D)/*.mag $(@D)/*.ext
+	cd $(@D) && $(MAGIC) $(CURDIR)/layout/npath.tcl . > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep '^npath:' $(@D)/magic.log
+	@test -s $@
+
+# DRC, LVS, extraction and the filter bench on the extracted core
+extract: netlists layout
+	signoff run signoff/npath.toml
 
 test: rtl build/rtl/cal_ctrl_tb.vvp
 	tclsh tests/all.tcl
 	vvp -n build/rtl/cal_ctrl_tb.vvp | tee build/rtl/cal_ctrl_tb.log
 	@grep -q '^cal_ctrl: [0-9]* passed, 0 failed$$' build/rtl/cal_ctrl_tb.log
 
-check: test netlists
-	signoff run $(CONFIG)
+check: test netlists layout
+	signoff run signoff/npath.toml; core=$$?; signoff run $(CONFIG); models=$$?; exit $$((core || models))
 
 symbols:
 	for cell in $(CELLS); do awk -f /usr/local/share/xschem/make_sym.awk 150 $(CURDIR)/xschem/$$cell.sch; done

@@ -12,7 +12,7 @@ rsrcn srcn inn 10k
 .control
 set num_threads=1
 save v(srcp) v(srcn) v(inp) v(inn) v(outp) v(outn) v(done) v(en_source) i(vdd)
-tran 200n 5.85m
+tran 200n 5.05m
 let vsrc = v(srcp) - v(srcn)
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
@@ -21,6 +21,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata amp.dat vsrc vin vout v(done) v(en_source) isup
-rusage
+rusage all
 .endc
 .end

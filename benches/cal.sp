@@ -1,6 +1,7 @@
 * Alpnull OTA offset before and after calibration
 .options num_threads=1 method=gear
-.param ten=200u
+* tcal is the controller's 80 cycles from en to done, and the follower and half step follow it
+.param ten=200u tcal=500u insert=0
 
 * Clock with real edges
 vclk clk_source 0 pulse(0 {vdd} 0 2n 2n 3.123u 6.25u)
@@ -18,24 +19,28 @@ actl [dcmp den drst dclk] [dstrobe d5 d4 d3 d2 d1 d0 ddone drun dcal] controller
 adac [dcal ddone dstrobe d5 d4 d3 d2 d1 d0] [cal_d done strobe_d t5_d t4_d t3_d t2_d t1_d t0_d] tolevels
 .model tolevels dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
-* Half step only while the controller searches
-vhalf half_d 0 pwl(0 0 {ten-5u} 0 {ten-5u+10n} {vdd} {ten+800u+1u} {vdd} {ten+800u+1u+10n} 0)
+* Half step on while cal is high, as in the top, so that code 100000 sits at the true mid-scale
+vhalf half_d 0 pwl(0 {vdd} {ten+tcal+1u} {vdd} {ten+tcal+1u+10n} 0)
 
 * Follower on before enable and after done
-vfollow follow 0 pwl(0 1 {ten-10u} 1 {ten-10u+10n} 0 {ten+810u} 0 {ten+810u+10n} 1)
+vfollow follow 0 pwl(0 1 {ten-10u} 1 {ten-10u+10n} 0 {ten+tcal+10u} 0 {ten+tcal+10u+10n} 1)
+
+* Inserted OTA offset, recorded for the post script
+vinsert insert_ref 0 {insert}
 
 .include common/ota_loads.spice
 
 .control
 set num_threads=1
-save v(gp) v(gn) v(done) v(en_source) v(t5_d) v(t4_d) v(t3_d) v(t2_d) v(t1_d) v(t0_d)
-tran 100n 1.1m
+save v(gp) v(gn) v(done) v(en_source) v(insert_ref) v(t5_d) v(t4_d) v(t3_d) v(t2_d) v(t1_d) v(t0_d)
+tran 100n 800u
 let vo = v(gn) - v(gp)
+let insert = v(insert_ref)
 let code = (32 * v(t5_d) + 16 * v(t4_d) + 8 * v(t3_d) + 4 * v(t2_d) + 2 * v(t1_d) + v(t0_d)) / vecmax(v(en_source))
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata cal.dat vo code v(done) v(en_source)
-rusage
+wrdata cal.dat vo code insert v(done) v(en_source)
+rusage all
 .endc
 .end

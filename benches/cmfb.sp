@@ -4,7 +4,7 @@
 * OTA loop
 
 * hold the OTA with its trim DAC at mid code, a differential servo and the amplifier load
-.subckt harness vdd vrep rsw=1k rvb=1
+.subckt harness vdd vrep rsw=1k rvb=1 rcm=1e9 cb=1p
 Vcm cm 0 1.0
 Iib ib 0 1u
 Iibd ibd 0 1u
@@ -27,10 +27,13 @@ Cnet ap an 40p
 Rswn an on {rsw}
 Rsp op bp 250k
 Rsn on bn 250k
-Rvp bp vrep {rvb}
-Rvn bn vrep {rvb}
-Cbp bp 0 1p
-Cbn bn 0 1p
+* Node b sees the stage-2 gates, a virtual ground for the difference only. Their common mode is held by
+* nothing but the Miller capacitors to the outputs, so it gets capacitors and a leak to vrep, never a short.
+Rvd bp bn {rvb}
+Rvp bp vrep {rcm}
+Rvn bn vrep {rcm}
+Cbp bp 0 {cb}
+Cbn bn 0 {cb}
 Ccp op 0 20f
 Ccn on 0 20f
 .ends
@@ -44,15 +47,15 @@ Vt t 0 dc 0 ac 1
 * its outputs forced in common mode and gives the return half, with cmc loaded by the diode and sinks.
 
 * run mode with one network phase on and R_S into the stage-2 virtual ground
-xfr vdd vrep harness rsw=1k rvb=1
-xrr vdd vrep harness rsw=1k rvb=1
+xfr vdd vrep harness rsw=1k rvb=2 rcm=1e9 cb=31p
+xrr vdd vrep harness rsw=1k rvb=2 rcm=1e9 cb=31p
 Cfr t xfr.xota.cmc 1
 Crp t xrr.op 1
 Crn t xrr.on 1
 
 * calibration mode with the network phases off and the output chopper open
-xfc vdd vrep harness rsw=1e12 rvb=1e12
-xrc vdd vrep harness rsw=1e12 rvb=1e12
+xfc vdd vrep harness rsw=1e12 rvb=1e12 rcm=1e12 cb=1p
+xrc vdd vrep harness rsw=1e12 rvb=1e12 rcm=1e12 cb=1p
 Cfc t xfc.xota.cmc 1
 Ccp t xrc.op 1
 Ccn t xrc.on 1
@@ -61,6 +64,7 @@ Ccn t xrc.on 1
 set num_threads=1
 set pm_min = 1000
 set ugf_worst = 0
+set dc_min = 1000
 foreach vr 0.5 0.6 0.7
   alter vrep dc = $vr
   ac dec 20 1 1e9
@@ -88,20 +92,27 @@ foreach vr 0.5 0.6 0.7
       end
       let k = k + 1
     end
+    * Score a loop that never crosses 0 dB as zero margin, because it is broken
     if found = 1
       echo "vrep $vr load $load dc_loop_gain_db $&gain_dc ugf_hz $&ugf phase_margin $&pm"
-      if pm < $pm_min
-        set pm_min = "$&pm"
-        set ugf_worst = "$&ugf"
-      end
     else
-      echo "vrep $vr load $load dc_loop_gain_db $&gain_dc no crossing"
+      let pm = 0
+      let ugf = 0
+      echo "vrep $vr load $load dc_loop_gain_db $&gain_dc no crossing, margin taken as 0"
+    end
+    if pm < $pm_min
+      set pm_min = "$&pm"
+      set ugf_worst = "$&ugf"
+    end
+    if gain_dc < $dc_min
+      set dc_min = "$&gain_dc"
     end
   end
 end
 let phase_margin_deg = $pm_min
 let cmfb_ota_ugf_hz = $ugf_worst
-print phase_margin_deg cmfb_ota_ugf_hz
+let dc_gain_db = $dc_min
+print phase_margin_deg cmfb_ota_ugf_hz dc_gain_db
 .endc
 
 * Stage-2 loop
@@ -209,6 +220,7 @@ op
 ac dec 20 1 100meg
 let pm_min = 180
 let ugf_worst = 0
+let dc_min = 1000
 
 * Blackman's relation gives the loop gain as Z_open / Z_closed - 1 at the outputs.
 * A failed measure leaves ugf at 0 and the margin at 0, which fails the row.
@@ -230,6 +242,9 @@ if pm < pm_min
   let pm_min = pm
   let ugf_worst = ugf
 end
+if dcgain < dc_min
+  let dc_min = dcgain
+end
 
 * Compare the cal-mode output impedances, open and closed
 let loop = (v(opco) + v(onco)) / (v(opcc) + v(oncc)) - 1
@@ -247,6 +262,9 @@ echo "cmfb_st2_dc_db_cal = $&dcgain"
 if pm < pm_min
   let pm_min = pm
   let ugf_worst = ugf
+end
+if dcgain < dc_min
+  let dc_min = dcgain
 end
 
 * Compare the stiff-gate output impedances, open and closed
@@ -266,10 +284,14 @@ if pm < pm_min
   let pm_min = pm
   let ugf_worst = ugf
 end
+if dcgain < dc_min
+  let dc_min = dcgain
+end
 
 let phase_margin_deg = pm_min
 let cmfb_st2_ugf_hz = ugf_worst
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "cmfb_st2_ugf_hz = $&cmfb_st2_ugf_hz"
+echo "dc_gain_db = $&dc_min"
 .endc
 .end

@@ -1,5 +1,6 @@
 * Alpnull trim span at the OTA input
 .options num_threads=1 method=gear
+.param insert=0
 
 * Codes 0 and 63 in turn, clock stopped, follower always on
 vclk clk 0 0

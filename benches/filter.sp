@@ -1,29 +1,41 @@
 Four-path core rejection
-.options num_threads=1 method=gear reltol=1e-4
+.options num_threads=1 method=gear reltol=1e-4 trtol=1
 * Use Gear integration because trapezoidal steps of 0.1 us can flip the counter latches numerically.
+* Keep trtol at 1 because the default of 7 lets the master latch of a counter flip-flop jump state
+* between clock edges, so the counter skips phases.
 
 * Supply and controls
+* Hold run low for the first 0.5 us to reset the counter, so phi1 is the first phase.
 vdd vdd 0 {vdd}
 vss vss 0 0
-vrun run 0 {vdd}
+vrun run 0 pwl(0 0 0.5u 0 0.52u {vdd})
 vcal cal 0 0
 
 * Clock with 2 ns edges through a driver resistance
 vclk clks 0 pulse(0 {vdd} 1u 2n 2n 3.123u 6.25u)
 rclk clks clk 200
 
+* Bias cell from the bench's 1 uA, sinks into resistor loads
+iref vdd ibias 1u
+xbias vdd vss ibias ib_ota ib_dac ib_st2 vcm vrep vocm bias
+rota vdd ib_ota 300k
+rdac vdd ib_dac 300k
+rst2 vdd ib_st2 300k
+
+* Centre both cases on vrep, where the OTA output and the stage-2 gates sit
+eref ref 0 vrep 0 1
+
 * DC case, 10 mV differential through 1 kOhm per side
-vdp sdp 0 0.605
-vdn sdn 0 0.595
+vdp sdp ref 5m
+vdn sdn ref -5m
 rdp sdp dbp 1k
 rdn sdn dbn 1k
 xdc vdd vss dap dan dbp dbn clk run cal dks dksb dko dkob npath
 
 * Sine case at 40 kHz, 10 mV differential amplitude, rising through zero as phi1 starts
-* Start the counter in the phi1 state so that phi1 begins again at 19.75 us.
-.ic v(xac.q1)=0 v(xac.q2)=0
-vap sap 0 sin(0.6 5m 40k 0 0 75.6)
-van san 0 sin(0.6 -5m 40k 0 0 75.6)
+* After the reset phi1 runs from 0.5 us to the first clock edge and begins again at 19.75 us.
+vap sap ref sin(0 5m 40k 0 0 75.6)
+van san ref sin(0 -5m 40k 0 0 75.6)
 rap sap abp 1k
 ran san abn 1k
 xac vdd vss aap aan abp abn clk run cal cks cksb cko ckob npath
@@ -42,7 +54,7 @@ rc4 co2 0 10k
 
 .control
 set num_threads=1
-save v(vdd) v(dap) v(dan) v(aap) v(aan) v(xac.phi1) v(xac.phi2) v(xac.phi3) v(xac.phi4) v(cks) v(cksb)
+save v(vdd) v(vrep) v(dap) v(dan) v(aap) v(aan) v(xac.phi1) v(xac.phi2) v(xac.phi3) v(xac.phi4) v(cks) v(cksb) v(cko) v(ckob)
 
 * Run nine signal periods and measure the last two
 tran 0.1u 226u
@@ -81,24 +93,37 @@ let gaps[3] = r1 - f4
 let gap_ns = 1e9 * vecmin(gaps)
 let gapmax_ns = 1e9 * vecmax(gaps)
 
-* Check the chopper edges inside the phi2/phi3 and phi4/phi1 gaps
+* Check every chopper clock edge inside the phi2/phi3 and phi4/phi1 gaps
+* An edge left unmeasured stays at time zero, which gives a large negative margin.
 let f2e = f2 - 100n
 let f4e = f4 - 100n
-meas tran cf when v(cks)=$&half fall=1 from=$&f2e
-meas tran cr when v(cks)=$&half rise=1 from=$&f4e
+foreach clock cks cksb cko ckob
+  let early = 0
+  let late = 0
+  meas tran early when v($clock)=$&half cross=1 from=$&f2e
+  meas tran late when v($clock)=$&half cross=1 from=$&f4e
+  let edges = vector(4)
+  let edges[0] = early - f2
+  let edges[1] = r3 - early
+  let edges[2] = late - f4
+  let edges[3] = r1 - late
+  let margin_{$clock}_ns = 1e9 * vecmin(edges)
+end
 let margins = vector(4)
-let margins[0] = cf - f2
-let margins[1] = r3 - cf
-let margins[2] = cr - f4
-let margins[3] = r1 - cr
-let chop_margin_ns = 1e9 * vecmin(margins)
+let margins[0] = margin_cks_ns
+let margins[1] = margin_cksb_ns
+let margins[2] = margin_cko_ns
+let margins[3] = margin_ckob_ns
+let chop_margin_ns = vecmin(margins)
 
 * Report the alignment of the sine to phi1
 let align = 360 * r1 / 25u + 75.6
 let align_deg = align - 360 * floor(align / 360 + 0.5)
 
+let vrep_v = mean(v(vrep))
 print rejection_db gap_ns gapmax_ns chop_margin_ns
-print hdc hac align_deg
+print margin_cks_ns margin_cksb_ns margin_cko_ns margin_ckob_ns
+print hdc hac align_deg vrep_v
 rusage time
 .endc
 .end

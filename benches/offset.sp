@@ -1,5 +1,5 @@
 * Alpnull offset and ripple after calibration
-.options num_threads=1 method=gear reltol=1e-4
+.options num_threads=1 method=gear reltol=3e-4
 .param ten=10u
 .include common/whole.spice
 
@@ -9,15 +9,16 @@ vsrcn srcn 0 0.45
 rsrcp srcp inp 10k
 rsrcn srcn inn 10k
 
+* Stop ten chop periods after the window opens, 0.5 ms after done at 0.51 ms
 .control
 set num_threads=1
 save v(outp) v(outn) v(done) v(en_source)
-tran 200n 2.1m
+tran 200n 1.27m
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata offset.dat vout v(done) v(en_source)
-rusage
+rusage all
 .endc
 .end

@@ -18,7 +18,7 @@ let out_cm = (v(outp) + v(outn)) / 2
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata startup.dat v(xdut.vcm) v(xdut.vrep) v(xdut.vocm) ota_cm out_cm
+wrdata startup.dat v(xdut.vcm) v(xdut.vrep) v(xdut.vocm) ota_cm out_cm v(xdut.gp) v(xdut.gn)
 rusage
 .endc
 .end

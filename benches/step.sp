@@ -3,21 +3,21 @@
 .param ten=10u
 .include common/whole.spice
 
-* Electrodes step by 2 mV at 2 ms, through 10 kOhm per side
-vsrcp srcp 0 pwl(0 0.45 2m 0.45 2.00001m 0.451)
-vsrcn srcn 0 pwl(0 0.45 2m 0.45 2.00001m 0.449)
+* Electrodes step by 2 mV at 1.2 ms, through 10 kOhm per side
+vsrcp srcp 0 pwl(0 0.45 1.2m 0.45 1.20001m 0.451)
+vsrcn srcn 0 pwl(0 0.45 1.2m 0.45 1.20001m 0.449)
 rsrcp srcp inp 10k
 rsrcn srcn inn 10k
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(done) v(en_source)
-tran 200n 3.05m
+tran 200n 2.25m
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata step.dat vout v(done) v(en_source)
-rusage
+rusage all
 .endc
 .end

@@ -28,8 +28,23 @@ Simulation time of the whole-circuit benches
 Gain read from the source loses 0.28 dB
    The first amp run read 39.715 dB from the source EMF (tt_1v80_27c, reltol 1e-4). The chopped
    input capacitors are a switched-capacitor load of about 1/(4 f_chop Cin) = 300 kOhm per side,
-   which divides the 10 kOhm source by 3 %. The amp bench now prints gain_db at the pins and
-   gain_source_db from the source, so the loading of a given electrode stays visible.
+   which divides the 10 kOhm source by 3 %. The amp bench prints gain_db at the pins and
+   gain_source_db from the source. Cin is now 101 units against one unit of Cfb, which centres
+   both figures in the 0.3 dB window at tt_1v80_27c (40.09 and 39.81 dB in a single amp run).
+   102 units read 40.22 and 39.94 dB, too close to the upper bound at the pins.
+
+Output spikes at the chopper edges
+   With the 1 mV input applied, the amp bench showed spikes of up to 9.5 mV at the outputs, about
+   150 ns long, at every chopper edge. Node a swings by up to 40 mV while every phase is off, but
+   R_S keeps that from the stage-2 gates. The spikes come from the feedback chopper, which moves the
+   bottom plate of each Cfb from one output to the other. Its charge, Cfb times the differential
+   output, is drawn from the output nodes faster than stage 2 can respond, so each edge moves the
+   output by 2 Cfb/C_L of its value (4.2 mV at 50 mV out, 8.2 mV at the 100 mV peak). The chopper
+   cannot move to the Cfb side at the OTA gates, because those sit near 1 V, where its NMOS
+   switches are off at ss_1v62_0c. A trial run at tt_1v80_27c with 10 pF from each output to ground
+   cut the spike to a third (1.2 mV at 48 mV out). Stage 2 now carries a 5 pF MIM across its
+   outputs instead, which gives the same differential load at a quarter of the area and leaves the
+   common-mode loop alone.
 
 Device bypass broke the operating point
    ngspice's bypass option cut the transient time by about a quarter, but with it the operating
@@ -37,8 +52,8 @@ Device bypass broke the operating point
 
 Simulation time against the CI budget
    Eight ngspice runs at once run about half as fast each as one alone on this machine, so the 24
-   offset runs of 2.1 ms would take CI past its time. The offset bench runs through make offset and
-   make mc instead, and its row stands in signoff/pending. The benches that only need millivolts
+   offset runs of 2.1 ms would take CI past its time. The offset bench first ran through make offset
+   and make mc instead, with its row in signoff/pending. The benches that only need millivolts
    run at reltol 1e-3, which roughly halves the Newton iterations. At tt_1v80_27c the gain from the
    source read 39.715 dB at reltol 1e-4 and 39.749 dB at 1e-3.
 
@@ -46,6 +61,18 @@ Filter rejection lost at reltol 1e-3
    At reltol 1e-3 the filter bench read 8.8 to 15 dB of rejection, because the DC response it
    measures is about 0.1 mV on a 0.6 V common mode. The filter, offset and inject benches set
    reltol 1e-4 in their own options, and the filter reads 36.3 dB again at tt_1v80_27c.
+
+Common-mode loop gain of 5 dB in the harness
+   The cmfb bench read a DC loop gain of 4.7 dB for the OTA loop in run mode at tt_1v80_27c. Its
+   harness tied node b to vrep through 1 Ohm, so R_S loaded node a in common mode, while the stage-2
+   gates are a virtual ground for the difference only. Node b now has 2 Ohm across the pair, the
+   Miller capacitance to ground and a 1 GOhm leak to vrep, and the loop reads 62 to 66 dB. A loop
+   that never crosses 0 dB now reads a margin of 0 degrees, where it used to read none and pass.
+
+Noise shares summed as amplitudes
+   The noise bench added the devices' contributions as powers, but ngspice gives them in V/rtHz. The
+   input pair read 37 % of the output noise power at tt_1v80_27c and is 67 %. The post script squares
+   each contribution and checks that the squares add up to onoise_spectrum squared.
 
 Block benches that never ran
    signoff runs only the benches that a row reads, so the chopper, OTA, stage-2, comparator and bias
@@ -67,6 +94,44 @@ Half step in the wrong direction
    The half-step source first added half a step in the direction of a higher code, which makes a
    SAR that keeps a bit on a high output end up to 1.5 steps away. It now injects into the other
    folding node, so every decision is taken half a step low and the residual is centred.
+
+Offset bench over the CI budget
+   The offset bench took 6.5 to 9 CPU minutes a run, so its 24 runs would have added 160 to 220 CPU
+   minutes to CI. Run mode costs about 70 time points per microsecond at reltol 1e-4 against 23 in
+   calibrate mode, so the time after done dominates. Three changes bring a run to about 3 minutes
+   with every sample and corner kept. The window opens 0.5 ms after done instead of 1 ms, because at
+   tt_1v80_27c with mismatch the hand-over rings to 150 uV at the input 60 us after done, is back to
+   10 uV at 300 us and stays below 0.6 uV from 460 us. The controller spends 8 cycles on each bit
+   instead of 16. At ss_1v62_0c node a settles to within 2 % of its decision value at most 41.7 us
+   after a trim change, inside the 43.75 us before the comparator fires, and the +16 mV case ends at
+   the same code and residual as with 16 cycles. The bench runs at reltol 3e-4, which moved the offset
+   of two mismatch samples at tt_1v80_27c by at most 0.03 uV and the ripple by 0.01 mVpp from
+   reltol 1e-4.
+
+Co-simulation stopped by a rejected time step
+   Whole-circuit runs can stop at done with "time reversal in Icarus Shim VPI". The controller's
+   outputs at done start a large transient, ngspice cuts back a time step that Icarus has already
+   run, and Icarus cannot step back. It stopped the amp bench at ss_1v62_0c (reltol 1e-3) and one of
+   two offset runs at tt_1v80_27c at reltol 1e-3 with a 1 us maximum step, whose other run moved the
+   offset by 1.5 uV and tripled the ripple. The controller's outputs now leave 10 ns after an input
+   edge instead of 1 ns, which cleared the amp case in a 0.56 ms rerun. At reltol 1e-3 with 1 us
+   steps one of two short offset runs still stopped, so the offset bench runs at reltol 3e-4 and
+   every whole-circuit bench keeps its 200 ns maximum step. The 24 offset runs at reltol 3e-4
+   finished without it, but the amp and step benches at reltol 1e-3 remain exposed.
+
+Pretrim offset read half a step low
+   The cal bench read the offset before trim with the half-step source off, at code 100000, which is
+   half a step above the DAC's true mid-scale. Every pretrim figure therefore read about 0.3 mV low
+   (15.67 instead of 15.96 mV with 16 mV inserted at ss_1v62_0c). The half step is now on from the
+   start, as it is in the top while cal is high, so code 100000 reads the offset at the true
+   mid-scale.
+
+Residual row blind to a stuck trim
+   The offsets before trim of the eight samples lay between -0.75 and -0.05 mV, so the residual row
+   would have passed with the trim stuck at its reset code. The cal_insert bench puts +16, -16, +5
+   and -12 mV in series with the OTA inputs during calibration at every corner. Its rows hold the
+   residual to 0.8 mV and the pretrim reading less the inserted offset to 1 mV, which shows that the
+   offset reached the OTA with its sign.
 
 OTA and trim DAC
 ----------------
@@ -117,8 +182,59 @@ Sine alignment in the filter bench
 Feedback chopper resistance
    At W 2 um the feedback chopper reached 2.1 kOhm at ss_1v62_0c. The switches are 2.5 um wide.
 
+Chopper resistance at the bias-cell references
+   The chopper bench held the feedback and output choppers at a fixed 0.6 V, but vocm and vrep are
+   NMOS diodes that sit at 0.628 and 0.624 V at ss_1v62_0c. Taken from the bias cell, the 2.5 um
+   switches read 2.02 kOhm at vocm and 1.96 kOhm at vrep. The switches are now 3 um wide and read
+   1.64 and 1.59 kOhm, at the cost of 20 % more injected charge.
+
+Crossed chopper switches never measured
+   The chopper bench tied both inputs and both outputs together in the straight position, so it read
+   the two straight switches in parallel and never the crossed ones. A crossed switch drawn with L 1.5
+   instead of 0.15 um passed every row. The bench now drives each switch on its own in both positions
+   and prints the worst of the four.
+
+Filter gap at ss with low passives
+   With resistors and capacitors low at ss_1v62_0c the RC of the phase generator gives a gap of
+   17.8 ns, below the 20 ns of the plan. This is not fixed yet; the RC of the phase generator must be
+   sized for it, and the case is listed in signoff/pending.
+
+Counter start without a reset
+   The drawn phase generator first used flip-flops without a reset, and the filter bench's initial
+   condition on q1 and q2 did not reach their internal nodes, so tt and ff runs began in another
+   phase and the rejection was not measured. The flip-flops are now sky130_fd_sc_hd__dfrbp_1 with
+   RESET_B on run, so the counter is held at q1 = q2 = 0 while run is low and phi1 is always the
+   first phase. The filter bench raises run at 0.5 us.
+
+Layout drawn over its previous build
+   The layout script loads npath from the build folder, so a second build drew the new row over the
+   old npath.mag. The GDS held both flip-flop types on top of each other, with hundreds of DRC errors
+   and every port shorted. The layout target now deletes the old Magic views before Magic starts.
+
+Flip-flop clock pin next to its own metal 1
+   The metal 1 of dfrbp_1 runs at y 1.075 to 1.305 um beside the CLK pin, so a via pad on the pin
+   breaks the metal 1 spacing. CLK is contacted at y 1.1 um and jogged down on metal 1 to a via at
+   y 0.7 um. RESET_B is a metal 1 pin and takes its via directly.
+
+Counter latches that jumped between clock edges
+   With the default trtol of 7 the master latch of a dfrbp_1 flipped 10 to 20 ns after a clock edge,
+   while ckr crossed the inverter threshold, and the counter skipped phases. It was seen with maximum
+   steps of 100, 10 and 5 ns and on the extracted core, and 1 fF on every node (cshunt) made it worse.
+   A single flip-flop driven by a source did not show it. With trtol 1 the counter ran 36 clock
+   periods in order at ss_1v62_0c with low resistors and capacitors, and the filter bench sets trtol
+   to 1. Other benches that hold the core must do the same.
+
 Stage 2, comparator and bias
 ----------------------------
+
+Comparator decisions at a high input common mode
+   The comparator block bench fails at every corner. At an input common mode of 0.45 V both groups of
+   decisions are right. At 0.7 V the output stays low for both signs at tt_1v80_27c, and a copy of
+   the bench at 0.625 V keeps the sign of the previous group at every corner, because the latch
+   regenerates only slowly from about 0.7 V. With 10 mV at 0.625 V every decision is right at every
+   corner. Node a sits at vrep (0.55 to 0.63 V) during calibration, behind an OTA gain of more than
+   70 dB, so a few millivolts at the comparator are a few microvolts at the OTA input. The bench is
+   not fixed yet and is listed in signoff/pending.
 
 Regular PMOS cannot sense 0.6 V
    A regular PMOS needs 1.1 to 1.3 V of Vsg at 1 uA with a long channel, so a PMOS pair cannot sense

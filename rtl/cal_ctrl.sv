@@ -14,7 +14,8 @@ module cal_ctrl (
 );
 
     localparam int WAIT_CYCLES = 32;
-    localparam int BIT_CYCLES = 16;
+    localparam int BIT_CYCLES = 8;
+    localparam int BIT_SHIFT = $clog2(BIT_CYCLES);
     localparam int LAST_CYCLE = WAIT_CYCLES + 6 * BIT_CYCLES - 1;
 
     logic [6:0] cycle;
@@ -22,8 +23,8 @@ module cal_ctrl (
     logic       bit_end;
 
     // Current trial bit and the last cycle of its slot
-    assign bit_index = 3'd5 - 3'((cycle - 7'(WAIT_CYCLES)) >> 4);
-    assign bit_end = (cycle >= 7'(WAIT_CYCLES)) && (cycle[3:0] == 4'(BIT_CYCLES - 1));
+    assign bit_index = 3'd5 - 3'((cycle - 7'(WAIT_CYCLES)) >> BIT_SHIFT);
+    assign bit_end = (cycle >= 7'(WAIT_CYCLES)) && (cycle[BIT_SHIFT-1:0] == BIT_SHIFT'(BIT_CYCLES - 1));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -63,7 +64,7 @@ module cal_ctrl (
         if (!rst_n)
             strobe <= 1'b0;
         else
-            strobe <= en && !done && (cycle >= 7'(WAIT_CYCLES)) && (cycle[3:0] == 4'(BIT_CYCLES - 2));
+            strobe <= en && !done && (cycle >= 7'(WAIT_CYCLES)) && (cycle[BIT_SHIFT-1:0] == BIT_SHIFT'(BIT_CYCLES - 2));
     end
 
 endmodule

@@ -153,6 +153,20 @@ proc measure::tone {times values frequency t0 periods} {
     return [list $amplitude $phase]
 }
 
+# Peak to peak left after removing one tone, over whole periods from t0
+proc measure::residual_peak_to_peak {times values frequency t0 periods} {
+    lassign [tone $times $values $frequency $t0 $periods] amplitude phase
+    set pi [expr {acos(-1)}]
+    set t1 [expr {$t0 + $periods / double($frequency)}]
+    lassign [window $times $values $t0 $t1] wt wv
+    set residual {}
+    foreach t $wt v $wv {
+        lappend residual [expr {$v - $amplitude * sin(2.0 * $pi * $frequency * $t + $phase)}]
+    }
+    set sorted [lsort -real $residual]
+    return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+}
+
 # Gain in dB from input to output at one frequency; an inverted output fails
 proc measure::gain_db {times input output frequency t0 periods} {
     lassign [tone $times $input $frequency $t0 $periods] input_amplitude input_phase

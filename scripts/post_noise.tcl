@@ -10,34 +10,51 @@ set channel [open $path r]
 set lines [split [read $channel] \n]
 close $channel
 
-# Collect the output noise power of each device, leaving out its parts
+# Collect the output noise of each device, leaving out its parts
+# ngspice gives every contribution in V/rtHz like onoise_spectrum, so each is squared into a power.
 set contributions {}
+set spectrum ""
 foreach line $lines {
     if {![regexp {^\s*onoise[._](\S+)\s*=\s*(\S+)} $line -> device value]} {
-        continue
-    }
-    if {$device eq "spectrum" || [regexp {(\.(id|1overf|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_(thermal|1overf))$} $device]} {
         continue
     }
     if {![string is double -strict $value]} {
         error "post_noise: unreadable value for $device: $value"
     }
-    lappend contributions [list $device $value]
+    if {$device eq "spectrum"} {
+        set spectrum $value
+        continue
+    }
+    if {[regexp {(\.(id|1overf|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_(thermal|1overf))$} $device]} {
+        continue
+    }
+    lappend contributions [list $device [expr {$value * $value}]]
 }
 if {[llength $contributions] == 0} {
     error "post_noise: no output noise contributions in $path"
 }
+if {$spectrum eq ""} {
+    error "post_noise: no onoise_spectrum in $path"
+}
 
-# Print the five largest as shares of the output noise power
-set ranked [lsort -real -decreasing -index 1 $contributions]
+# Check that the device powers add up to the total
 set power_total 0.0
 foreach entry $contributions {
     set power_total [expr {$power_total + [lindex $entry 1]}]
 }
-if {$power_total <= 0.0} {
+set spectrum_power [expr {$spectrum * $spectrum}]
+if {$spectrum_power <= 0.0} {
     error "post_noise: the output noise power is zero"
 }
+if {abs($power_total / $spectrum_power - 1.0) > 0.01} {
+    error [format "post_noise: the devices add up to %.4g V^2/Hz against %.4g V^2/Hz in onoise_spectrum" \
+        $power_total $spectrum_power]
+}
+puts [format "post_noise: %d devices, %.4g V/rtHz at the output" [llength $contributions] $spectrum]
+
+# Print the five largest as shares of the output noise power
+set ranked [lsort -real -decreasing -index 1 $contributions]
 foreach entry [lrange $ranked 0 4] {
-    lassign $entry device value
-    puts [format "noise contributor %s: %.1f %% of the output noise power" $device [expr {100.0 * $value / $power_total}]]
+    lassign $entry device power
+    puts [format "noise contributor %s: %.1f %% of the output noise power" $device [expr {100.0 * $power / $spectrum_power}]]
 }

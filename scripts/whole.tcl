@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval whole {
     variable chop_period 25e-6
-    variable gain 100.0
+    variable gain 101.0
 }
 
 # Load a bench record with its output and the done time

@@ -121,6 +121,20 @@ test ripple-pp {a 2.5 mV sine is 5 mV peak to peak} -body {
     near [measure::peak_to_peak $times $values 0.5e-3 0.75e-3] 5e-3 1e-6
 } -result 1
 
+test ripple-under-signal {a 1 mV ripple under a 100 mV tone is 2 mV peak to peak} -body {
+    lassign [sampled 0 4e-3 2e-7 {expr {0.1 * sin(2 * acos(-1) * 500 * $t + 0.3) + 1e-3 * sin(2 * acos(-1) * 40e3 * $t)}}] times values
+    near [measure::residual_peak_to_peak $times $values 500 0 2] 2e-3 2e-5
+} -result 1
+
+test ripple-under-signal-spike {a lone 5 mV spike counts whatever its sign} -body {
+    set result {}
+    foreach sign {1 -1} {
+        lassign [sampled 0 2e-3 1e-7 [list expr "0.1 * sin(2 * acos(-1) * 500 * \$t) + (abs(\$t - 1.2e-3) < 5e-8 ? $sign * 5e-3 : 0)"]] times values
+        lappend result [near [measure::residual_peak_to_peak $times $values 500 0 1] 5e-3 1e-4]
+    }
+    set result
+} -result {1 1}
+
 # Second-order step with damping 0.6 overshoots by exp(-pi 0.6 / 0.8) = 9.48 %
 proc step_response {t initial final} {
     set zeta 0.6

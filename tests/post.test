@@ -58,8 +58,10 @@ test amp-figures {gain at the pins and from the source, calibration time and sup
     write_record $directory amp.dat {time vsrc vin vout v(done) v(en_source) isup} 1e-6 5.9e-3 {amp_record $t}
     set figures [run_post post_amp.tcl $directory]
     list [near [dict get $figures gain_db] 46.021 0.01] [near [dict get $figures gain_source_db] 40.0 0.01] \
-        [near [dict get $figures cal_time_ms] 0.8 0.002] [near [dict get $figures supply_ua] 30.0 0.01]
-} -result {1 1 1 1}
+        [near [dict get $figures cal_time_ms] 0.8 0.002] [near [dict get $figures supply_ua] 30.0 0.01] \
+        [near [dict get $figures tone_40k_mv] 4.0 0.01] [near [dict get $figures tone_160k_mv] 0.0 0.01] \
+        [near [dict get $figures ripple_signal_mvpp] 8.0 0.05]
+} -result {1 1 1 1 1 1 1}
 
 test amp-never-done {a record where done never rises fails} -body {
     set directory [fresh_directory]
@@ -71,10 +73,10 @@ test amp-missing {a missing record fails} -body {
     run_post post_amp.tcl [fresh_directory]
 } -returnCodes error -match glob -result {*cannot read*}
 
-test offset-known {2 mV at the output over ripple reads as 20 uV} -body {
+test offset-known {2.02 mV at the output over ripple reads as 20 uV} -body {
     set directory [fresh_directory]
     write_record $directory offset.dat {time vout v(done) v(en_source)} 1e-7 2.1e-3 \
-        {list $t [expr {2e-3 + 1e-3 * sin(2 * acos(-1) * 40e3 * $t)}] [expr {$t > 810e-6 ? 1.8 : 0}] 1.8}
+        {list $t [expr {2.02e-3 + 1e-3 * sin(2 * acos(-1) * 40e3 * $t)}] [expr {$t > 810e-6 ? 1.8 : 0}] 1.8}
     set figures [run_post post_offset.tcl $directory]
     list [near [dict get $figures amp_offset_uv] 20.0 0.01] [near [dict get $figures ripple_mvpp] 2.0 0.001]
 } -result {1 1}
@@ -82,7 +84,7 @@ test offset-known {2 mV at the output over ripple reads as 20 uV} -body {
 test offset-sign {a negative output offset stays negative} -body {
     set directory [fresh_directory]
     write_record $directory offset.dat {time vout v(done) v(en_source)} 1e-7 2.1e-3 \
-        {list $t [expr {-2e-3 + 1e-3 * sin(2 * acos(-1) * 40e3 * $t)}] [expr {$t > 810e-6 ? 1.8 : 0}] 1.8}
+        {list $t [expr {-2.02e-3 + 1e-3 * sin(2 * acos(-1) * 40e3 * $t)}] [expr {$t > 810e-6 ? 1.8 : 0}] 1.8}
     near [dict get [run_post post_offset.tcl $directory] amp_offset_uv] -20.0 0.01
 } -result 1
 
@@ -95,14 +97,14 @@ test offset-garbled {a garbled record fails} -body {
 proc startup_record {t fast slow} {
     set slow_node [expr {1.0 * (1 - exp(-$t / $slow))}]
     set fast_node [expr {1.0 * (1 - exp(-$t / $fast))}]
-    return [list $t $slow_node 0.6 0.6 $fast_node 0.6]
+    return [list $t $slow_node 0.6 0.6 $fast_node 0.6 $slow_node $slow_node]
 }
 
 test startup-worst {the slowest node sets the settling time in either order} -body {
     set results {}
     foreach {first second} {10e-6 30e-6 30e-6 10e-6} {
         set directory [fresh_directory]
-        write_record $directory startup.dat {time v(xdut.vcm) v(xdut.vrep) v(xdut.vocm) ota_cm out_cm} 1e-7 300e-6 \
+        write_record $directory startup.dat {time v(xdut.vcm) v(xdut.vrep) v(xdut.vocm) ota_cm out_cm v(xdut.gp) v(xdut.gn)} 1e-7 300e-6 \
             "startup_record \$t $first $second"
         lappend results [dict get [run_post post_startup.tcl $directory] settle_us]
     }
@@ -114,5 +116,37 @@ test startup-missing {a missing record fails} -body {
     run_post post_startup.tcl [fresh_directory]
 } -returnCodes error -match glob -result {*cannot read*}
 
+# Common-mode step record: done at 810 us, output 10 % low while the electrodes sit at 0.3 V
+proc cmstep_record {t} {
+    set pi [expr {acos(-1)}]
+    set low [expr {$t > 1.82e-3 && $t < 4.32e-3}]
+    set scale [expr {$low ? 0.09 : 0.1}]
+    set pins [expr {0.5e-3 * sin(2 * $pi * 500 * $t)}]
+    set output [expr {$scale * sin(2 * $pi * 500 * $t)}]
+    set gate [expr {$low ? 0.72 : 1.0}]
+    set done [expr {$t > 810e-6 ? 1.8 : 0.0}]
+    return [list $t $pins $output $gate $done 1.8]
+}
+
+test cmstep-figures {gain at 0.3 V and after the return, and the lowest gate common mode} -body {
+    set directory [fresh_directory]
+    write_record $directory cmstep.dat {time vin vout gate_cm v(done) v(en_source)} 1e-6 6.82e-3 {cmstep_record $t}
+    set figures [run_post post_cmstep.tcl $directory]
+    list [near [dict get $figures gain_low_db] 45.105 0.01] [near [dict get $figures gain_back_db] 46.021 0.01] \
+        [near [dict get $figures gate_cm_min_v] 0.72 1e-6]
+} -result {1 1 1}
+
+test cmstep-late {a calibration that ends after the step fails} -body {
+    set directory [fresh_directory]
+    write_record $directory cmstep.dat {time vin vout gate_cm v(done) v(en_source)} 1e-5 6.82e-3 \
+        {list $t 0 0 1.0 [expr {$t > 1.5e-3 ? 1.8 : 0.0}] 1.8}
+    run_post post_cmstep.tcl $directory
+} -returnCodes error -match glob -result {*too late*}
+
+test cmstep-missing {a missing record fails} -body {
+    run_post post_cmstep.tcl [fresh_directory]
+} -returnCodes error -match glob -result {*cannot read*}
+
+# Remove the records
 file delete -force {*}[glob -nocomplain -directory [temporaryDirectory] post*]
 cleanupTests

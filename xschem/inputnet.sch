@@ -17,14 +17,14 @@ C {iopin.sym} -400 0 0 0 {name=p10 lab=gn}
 C {iopin.sym} -400 40 0 0 {name=p11 lab=vcm}
 C {ipin.sym} -400 80 0 0 {name=p12 lab=cal}
 C {ipin.sym} -400 120 0 0 {name=p13 lab=calb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CINP model=cap_mim_m3_1 W=10 L=10 MF=100 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CINP model=cap_mim_m3_1 W=10 L=10 MF=101 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=gp}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=chp}
-T {100 units 206 fF: gain 40 dB} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 0 0 0 {name=CINN model=cap_mim_m3_1 W=10 L=10 MF=100 spiceprefix=X}
+T {101 units: gain centred between the pins and the 10 kOhm source} 60 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 0 0 0 {name=CINN model=cap_mim_m3_1 W=10 L=10 MF=101 spiceprefix=X}
 C {lab_pin.sym} 450 -30 0 1 {name=l3 lab=gn}
 C {lab_pin.sym} 450 30 0 1 {name=l4 lab=chn}
-T {100 units 206 fF: gain 40 dB} 510 40 0 0 0.2 0.2 {}
+T {101 units: gain centred between the pins and the 10 kOhm source} 510 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CFBP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 1 {name=l5 lab=gp}
 C {lab_pin.sym} 900 30 0 1 {name=l6 lab=fbp}

@@ -404,3 +404,7 @@ C {lab_pin.sym} 430 900 0 0 {name=lso2 lab=cal}
 C {lab_pin.sym} 470 930 0 1 {name=lso3 lab=on}
 C {lab_pin.sym} 470 900 0 1 {name=lso4 lab=vss}
 T {W 2 um: shorts the outputs while cal is high, so Cfb holds no stage-2 offset} 490 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 900 0 0 {name=CO model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
+C {lab_pin.sym} 1350 870 0 1 {name=l90 lab=op}
+C {lab_pin.sym} 1350 930 0 1 {name=l91 lab=on}
+T {5 pF across the outputs: takes the feedback chopper's Cfb charge at each edge, a third of the spike} 1390 940 0 0 0.15 0.15 {}

@@ -23,9 +23,13 @@ xbuf_t2 t2_d vss vss vdd vdd t2_i sky130_fd_sc_hd__buf_2
 xbuf_t1 t1_d vss vss vdd vdd t1_i sky130_fd_sc_hd__buf_2
 xbuf_t0 t0_d vss vss vdd vdd t0_i sky130_fd_sc_hd__buf_2
 
+* Known offset in series with the OTA inputs, set by the deck's insert
+vinsertp gp gp_ota {-insert/2}
+vinsertn gn gn_ota {insert/2}
+
 * OTA, trim, comparator and the loads of node a, with the divider stopped
 xbias vdd vss ibias ib_ota ib_dac ib_st2 vcm vrep vocm bias
-xota vdd vss gp gn ap an ib_ota vrep fp fn ota
+xota vdd vss gp_ota gn_ota ap an ib_ota vrep fp fn ota
 xdac vdd vss ib_dac t0_i t1_i t2_i t3_i t4_i t5_i half_i fp fn trimdac
 xnpath vdd vss ap an bp bn vss vss cal_i cks cksb cko ckob npath
 xchop_out bp bn sp sn cko ckob vss chopper

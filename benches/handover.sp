@@ -1,0 +1,27 @@
+* Alpnull offset with a stage-2 offset through the hand-over
+.options num_threads=1 method=gear reltol=3e-4
+.param ten=10u
+.include common/whole.spice
+
+* Electrodes at rest through 10 kOhm per side
+vsrcp srcp 0 0.45
+vsrcn srcn 0 0.45
+rsrcp srcp inp 10k
+rsrcn srcn inn 10k
+
+.control
+set num_threads=1
+
+* Shift one stage-2 input device by 5 mV, about 1 V at the outputs in calibrate mode without the short
+alter @m.xdut.xstage2.xmn1.msky130_fd_pr__nfet_01v8[delvto] = 5m
+
+save v(outp) v(outn) v(done) v(en_source)
+tran 200n 1.27m
+let vout = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata offset.dat vout v(done) v(en_source)
+rusage all
+.endc
+.end
