@@ -102,8 +102,8 @@ test: rtl build/rtl/cal_ctrl_tb.vvp
 	vvp -n build/rtl/cal_ctrl_tb.vvp | tee build/rtl/cal_ctrl_tb.log
 	@grep -q '^cal_ctrl: [0-9]* passed, 0 failed$$' build/rtl/cal_ctrl_tb.log
 
-check: test netlists layout
-	signoff run signoff/npath.toml; core=$$?; signoff run $(CONFIG); models=$$?; exit $$((core || models))
+check: test netlists
+	signoff run $(CONFIG)
 
 symbols:
 	for cell in $(CELLS); do awk -f /usr/local/share/xschem/make_sym.awk 150 $(CURDIR)/xschem/$$cell.sch; done

@@ -46,6 +46,17 @@ Output spikes at the chopper edges
    outputs instead, which gives the same differential load at a quarter of the area and leaves the
    common-mode loop alone.
 
+Amplifier offset with the drawn core
+   With the standard-cell phase generator of the drawn core, eight mismatch samples of the offset
+   bench at tt_1v80_27c read -29.6 to 95.4 uV, against -0.74 to 1.17 uV with the earlier transistor
+   phase generator on the same circuits. A d_cosim output delay of 1 instead of 10 ns gave nearly
+   the same figures, so the co-simulation timing is not the cause. An .options trtol=1 line in the
+   whole-circuit harness left every printed digit unchanged, which suggests that the option never
+   reached the run, so the counter latches that skipped phases in the filter bench at the default
+   trtol are not ruled out. A clean-clone CI run with the extracted core also aborted the
+   ss_1v62_0c transients of the amp, step and offset benches. The cause is not found yet, so the
+   schematic keeps the transistor phase generator until the drawn core works in the amplifier.
+
 Device bypass broke the operating point
    ngspice's bypass option cut the transient time by about a quarter, but with it the operating
    point of the parked amplifier settled with every kit buffer at mid-supply. It is not used.
@@ -195,9 +206,10 @@ Crossed chopper switches never measured
    and prints the worst of the four.
 
 Filter gap at ss with low passives
-   With resistors and capacitors low at ss_1v62_0c the RC of the phase generator gives a gap of
-   17.8 ns, below the 20 ns of the plan. This is not fixed yet; the RC of the phase generator must be
-   sized for it, and the case is listed in signoff/pending.
+   make crossings read a phase gap of 17.8 ns at ss_1v62_0c with resistors and capacitors low,
+   below the 20 ns of the plan. The standard-cell phase generator of the drawn core sizes its
+   blanking RC for both ends of the range, and the crossings now read 27.6 ns there and 44.9 ns at
+   ff_1v98_70c with resistors and capacitors high.
 
 Counter start without a reset
    The drawn phase generator first used flip-flops without a reset, and the filter bench's initial

@@ -89,6 +89,50 @@ about 23 and 13 in calibrate mode, so the time a bench spends after done sets it
 window opens 0.5 ms after done and lasts ten chop periods. At tt_1v80_27c with mismatch the
 hand-over rings to 150 uV at the input 60 us after done and stays below 0.6 uV from 460 us.
 
+## Drawn core
+
+The four-path core `npath` is drawn in Magic by `layout/npath.tcl` with the kit's device
+generators and standard cells, and `make layout` writes `build/layout/npath.gds`. C_A and C_B form
+a 10 by 10 array of 25 by 25 um MIM units. The inner 8 by 8 units are assigned by row in the order
+A B B A A B B A, so both banks share one centroid, and a ring of 36 dummy units tied to vss gives
+every active unit the same neighbours. The eight path switches sit in one row above the array, with
+the ap switches mirrored by the an switches and each phase line fed down the axis. Each side of R_S
+is ten res_high_po segments of 25 kOhm, and the two sides are interleaved in one row of 22
+segments with a dummy at each end. The phase generator is one row of sky130_fd_sc_hd cells wired
+through a track channel, with its two RC delays beside it. Its flip-flops are reset while run is
+low, so phi1 is always the first phase, and a second RC places the chopper clock edges in the
+middle of the non-overlap gaps.
+
+| Item | Value |
+|---|---|
+| Area | 132,715 um2 (about 300 by 450 um) |
+| Transistors | 138 (8 path switches, 130 in 15 standard cells) |
+| MIM units | 64 active and 36 dummy, plus 2 delay capacitors |
+| R_S segments | 20 active and 2 dummy |
+| Extracted wiring capacitance | 5.2 pF |
+
+![Layout of npath](doc/npath_layout.png)
+
+The drawn core is not part of the amplifier yet. With its standard-cell phase generator in the
+whole amplifier, eight offset samples at tt_1v80_27c read -29.6 to 95.4 uV and the ss_1v62_0c
+transients aborted in a clean-clone CI run, so `xschem/npath.sch` keeps the transistor phase
+generator, the layout no longer matches it, and `signoff/npath.toml` is not run in CI. The
+figures below come from the core's own run against the standard-cell schematic.
+
+`make extract` runs `signoff run signoff/npath.toml`: DRC (the kit's KLayout deck and Magic's full
+rules), netgen LVS, capacitance extraction and the filter bench on the extracted core. The planted
+fault `tests/faults/rs_open_via.patch` removes one via of R_S and is caught by LVS. The filter
+bench loads the core with the chopper and bias cells, which stay schematic, so signoff counts the
+rejection row as judged on the schematic although the core in it is extracted. That row stands in
+`signoff/pending` for this reason.
+
+## Input impedance
+
+The chopped input capacitors load the electrodes like a switched-capacitor resistor of
+1/(4 f_chop Cin), about 300 kOhm per side at 40 kHz with Cin = 20.8 pF. From a 10 kOhm source this
+costs about 0.28 dB, so Cin is 101 units against one unit of Cfb, which places the gain at the pins
+and the gain from the source in the same 0.3 dB window at typical.
+
 ## Commands
 
 You need the sky130A kit under `$PDK_ROOT`, ngspice with XSPICE and the Icarus `d_cosim`
@@ -100,7 +144,7 @@ that everything that failed is listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make typ` | Runs the whole amplifier at tt_1v80_27c (calibration, then gain over two 500 Hz periods from 0.5 ms after done) and prints `gain_db`. |
-| `make check` | Runs the tcltest tests and the controller testbench, draws the core, then `signoff run signoff/npath.toml` (DRC, LVS, extraction and the filter bench on the extracted core) and `signoff run signoff/alpnull.toml` (every bench at every corner). This is the test command of CI. |
+| `make check` | Runs the tcltest tests and the controller testbench, then `signoff run signoff/alpnull.toml` on every bench at every corner. This is the test command of CI. |
 | `make layout` | Draws npath in Magic from `layout/npath.tcl` into `build/layout/npath.gds`. |
 | `make extract` | Runs `signoff run signoff/npath.toml` on the drawn core. |
 | `make corners CORNER=ss_1v62_0c` | Runs the amp bench at one corner. |
