@@ -81,7 +81,16 @@ crossings: netlists
 blocks: netlists
 	signoff sim benches/blocks.toml ota_block stage2_block comparator bias --corner $(CORNER)
 
-# Drawn four-path core
+# Drawn four-path core. Its schematic, xschem/npath_drawn.sch, holds the standard-cell phase
+# generator that the layout draws; it is netlisted under the cell name npath for LVS.
+DRAWN_NETLIST := build/drawn/npath.spice
+
+$(DRAWN_NETLIST): xschem/npath_drawn.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(@D) -N npath_drawn.spice $<
+	sed 's/^\*\*\.subckt npath_drawn /.subckt npath /; s/^\*\*\.ends/.ends/' $(@D)/npath_drawn.spice > $@
+	@grep -q '^\.subckt npath ' $@ || { echo "no subcircuit npath in $@"; rm -f $@; exit 1; }
+
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/npath.gds
@@ -94,7 +103,7 @@ build/layout/npath.gds: layout/npath.tcl
 	@test -s $@
 
 # DRC, LVS, extraction and the filter bench on the extracted core
-extract: netlists layout
+extract: netlists layout $(DRAWN_NETLIST)
 	signoff run signoff/npath.toml
 
 test: rtl build/rtl/cal_ctrl_tb.vvp
@@ -102,8 +111,12 @@ test: rtl build/rtl/cal_ctrl_tb.vvp
 	vvp -n build/rtl/cal_ctrl_tb.vvp | tee build/rtl/cal_ctrl_tb.log
 	@grep -q '^cal_ctrl: [0-9]* passed, 0 failed$$' build/rtl/cal_ctrl_tb.log
 
-check: test netlists
-	signoff run $(CONFIG)
+# The drawn core's sign-off runs beside the amplifier's, its log printed after it
+check: test netlists layout $(DRAWN_NETLIST)
+	signoff run signoff/npath.toml > build/npath_check.log 2>&1 & core_pid=$$!; \
+	signoff run $(CONFIG); models=$$?; \
+	wait $$core_pid; core=$$?; cat build/npath_check.log; \
+	echo "npath exit $$core, alpnull exit $$models"; exit $$((core || models))
 
 symbols:
 	for cell in $(CELLS); do awk -f /usr/local/share/xschem/make_sym.awk 150 $(CURDIR)/xschem/$$cell.sch; done

@@ -1,11 +1,15 @@
 Four-path core rejection
-.options num_threads=1 method=gear reltol=1e-4
+.options num_threads=1 method=gear reltol=1e-4 trtol=1
 * Use Gear integration because trapezoidal steps of 0.1 us can flip the counter latches numerically.
+* Keep trtol at 1 because the default of 7 lets the master latch of a standard-cell counter
+* flip-flop jump state between clock edges, so the counter skips phases.
 
 * Supply and controls
 vdd vdd 0 {vdd}
 vss vss 0 0
-vrun run 0 {vdd}
+* Hold run low for the first 0.5 us, before the first clock edge at 1 us, so that a generator
+* reset by run starts in phi1.
+vrun run 0 pwl(0 0 0.5u 0 0.52u {vdd})
 vcal cal 0 0
 
 * Clock with 2 ns edges through a driver resistance
@@ -30,7 +34,8 @@ rdn sdn dbn 1k
 xdc vdd vss dap dan dbp dbn clk run cal dks dksb dko dkob npath
 
 * Sine case at 40 kHz, 10 mV differential amplitude, rising through zero as phi1 starts
-* Start the counter in the phi1 state so that phi1 begins again at 19.75 us.
+* Start the counter in the phi1 state so that phi1 begins again at 19.75 us. The initial condition
+* sets the latches of the transistor generator; the standard-cell one of the drawn core is reset by run.
 .ic v(xac.q1)=0 v(xac.q2)=0
 vap sap ref sin(0 5m 40k 0 0 75.6)
 van san ref sin(0 -5m 40k 0 0 75.6)

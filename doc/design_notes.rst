@@ -47,15 +47,28 @@ Output spikes at the chopper edges
    common-mode loop alone.
 
 Amplifier offset with the drawn core
-   With the standard-cell phase generator of the drawn core, eight mismatch samples of the offset
-   bench at tt_1v80_27c read -29.6 to 95.4 uV, against -0.74 to 1.17 uV with the earlier transistor
-   phase generator on the same circuits. A d_cosim output delay of 1 instead of 10 ns gave nearly
-   the same figures, so the co-simulation timing is not the cause. An .options trtol=1 line in the
-   whole-circuit harness left every printed digit unchanged, which suggests that the option never
-   reached the run, so the counter latches that skipped phases in the filter bench at the default
-   trtol are not ruled out. A clean-clone CI run with the extracted core also aborted the
-   ss_1v62_0c transients of the amp, step and offset benches. The cause is not found yet, so the
-   schematic keeps the transistor phase generator until the drawn core works in the amplifier.
+   With the standard-cell phase generator of the drawn core (the schematic of commit 00c8b33), eight
+   mismatch samples of the offset bench at tt_1v80_27c read -29.6 to 95.4 uV in the first attempt,
+   against -0.74 to 1.17 uV with the transistor phase generator on the same circuits. The second
+   attempt looked for the cause. A rerun of the eight samples read -51.5 to 18.0 uV and ripple up to
+   8.2 mVpp, and sample 7, rerun with the phases saved (in ngspice's default mode, see Reruns
+   outside signoff below), showed the counter skipping phi4 in every
+   cycle from 6 us after done: 28 ns after a clock edge, while the RC node of the blanking pulse
+   crossed its inverter's threshold, the q2 flip-flop flipped its master and slave together within
+   one 0.5 to 0.8 ns time step, with its clock steady and no input that could move it. It is the
+   flip of the filter bench below, and trtol is not its cure: ngspice already runs every deck that
+   holds an XSPICE device at trtol 1 (its log says "Reducing trtol to 1 for xspice 'A' devices"),
+   which is why the trtol line of the first attempt changed no digit. The same saved run showed a
+   real fault as well: the clock gate of the top (clk and run) gave the flip-flops a clock edge at
+   the moment run released their reset, so the counter started in phi3 instead of phi1. The third
+   attempt fed the generator the buffered clock without the gate, so that run rises inside the
+   blanking pulse and the reset ends with the clock steady, and simulated the extracted core, whose
+   standard cells carry diffusion areas and wiring capacitance: eight samples at tt_1v80_27c read
+   -62.4 to 27.5 uV (three outside 20 uV) and ripple up to 7.4 mVpp. These runs took 760 to 970 s
+   each against 515 to 684 s for the transistor generator at a similar load, so the 24 offset runs
+   alone would cost about 130 CPU minutes more in CI. The schematic keeps the transistor phase
+   generator, and the drawn core stays out of the amplifier; layout_npath in signoff/pending holds
+   the three attempts. The way left is a drawn copy of the transistor generator.
 
 Device bypass broke the operating point
    ngspice's bypass option cut the transient time by about a quarter, but with it the operating
@@ -206,10 +219,20 @@ Crossed chopper switches never measured
    and prints the worst of the four.
 
 Filter gap at ss with low passives
-   make crossings read a phase gap of 17.8 ns at ss_1v62_0c with resistors and capacitors low,
-   below the 20 ns of the plan. The standard-cell phase generator of the drawn core sizes its
-   blanking RC for both ends of the range, and the crossings now read 27.6 ns there and 44.9 ns at
-   ff_1v98_70c with resistors and capacitors high.
+   make crossings read a phase gap of 17.9 ns at ss_1v62_0c with resistors and capacitors low,
+   below the 20 ns of the plan, and 49.3 ns at ff_1v98_70c with them high (runs/crossings.txt).
+   The spread of 2.8 to 1 is wider than the 2.5 to 1 of the 20 to 50 ns window, so no RC value
+   fits both ends: the inverter after the RC has a long NMOS (L 1 um) and a wide PMOS, and its
+   threshold near the supply makes the delay depend on the process, supply and temperature. A
+   balanced inverter (1 and 0.65 um, L 0.15 um) with 68 um of resistor and an 18 x 18 um capacitor
+   read 22.2 ns at ss_1v62_0c with low passives, 39.8 ns at ff_1v98_70c with high ones and 30.0,
+   37.3 and 23.4 ns at the three corners, but at ss_1v62_0c and 70 C a counter latch flipped in
+   one time step while the slower inverter output crossed mid-supply, so a phase went missing and
+   the rejection read 25.3 dB. That run used the filter bench at the default trtol of 7, before the
+   bench moved to trtol 1 for the drawn core; it was not repeated at trtol 1, and the change was
+   not kept, because the whole amplifier (at trtol 1) showed the same kind of flip. The standard-cell generator of the drawn core read
+   27.6 and 44.9 ns at the two ends in its own run, but it is not in the amplifier (above).
+   crossings_filter_gap in signoff/pending holds the miss.
 
 Counter start without a reset
    The drawn phase generator first used flip-flops without a reset, and the filter bench's initial
@@ -233,8 +256,18 @@ Counter latches that jumped between clock edges
    while ckr crossed the inverter threshold, and the counter skipped phases. It was seen with maximum
    steps of 100, 10 and 5 ns and on the extracted core, and 1 fF on every node (cshunt) made it worse.
    A single flip-flop driven by a source did not show it. With trtol 1 the counter ran 36 clock
-   periods in order at ss_1v62_0c with low resistors and capacitors, and the filter bench sets trtol
-   to 1. Other benches that hold the core must do the same.
+   periods in order at ss_1v62_0c with low resistors and capacitors in the filter bench. The whole
+   amplifier runs at trtol 1 anyway, because of its XSPICE bridges, and the flip still came there
+   (Amplifier offset with the drawn core, above), so trtol 1 is not a cure.
+
+Reruns outside signoff that did not repeat
+   An ngspice rerun of a signoff run folder read 35.1 dB where signoff had read 25.3 dB, because
+   signoff starts ngspice with the .spiceinit of its spice folder (ngbehavior hsa, no model checks)
+   and the rerun had none. With HOME set to that folder the rerun repeats signoff's figures digit
+   for digit. The saved reruns of offset sample 7 (Amplifier offset with the drawn core) ran
+   without it, in ngspice's default mode, and read about 105 uV there against -27.0 uV in signoff's
+   run of the same sample: both far outside 20 uV. The filter diagnosis at ss_1v62_0c and 70 C ran
+   with it.
 
 Stage 2, comparator and bias
 ----------------------------

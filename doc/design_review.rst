@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan of Alpnull was reviewed before design work by working concrete cases through it by hand.
-The table keeps every fault found, its fix and the run that now shows the fix holds. A second
-reading of the plan added rows 12 to 14, and a check of the benches and of the range crossings
-added rows 15 to 22. Where no run covers a row yet, the last column says so.
+The plan of Alpnull was reviewed before design work by working concrete cases through it on
+paper. The table keeps every fault found, its fix and the run that now shows the fix holds. A
+second reading of the plan added rows 12 to 14, a check of the benches and of the range crossings
+added rows 15 to 22, and the work on corners, mismatch and the drawn core added rows 23 to 27.
+Where no run covers a row yet, the last column says so.
 
 .. list-table::
    :header-rows: 1
@@ -149,8 +150,9 @@ added rows 15 to 22. Where no run covers a row yet, the last column says so.
      - The sources follow vrep from the bias cell, and every edge of cks, cksb, cko and ckob must fall
        inside the phi2/phi3 and phi4/phi1 gaps.
      - The rows filter_gap (20 to 50 ns) and chop_margin (at least 0 ns) at every corner and in make
-       crossings. The gap reads 17.8 ns at ss_1v62_0c with resistors and capacitors low, which is
-       listed in signoff/pending.
+       crossings. The gap reads 17.9 ns at ss_1v62_0c with resistors and capacitors low and 49.3 ns
+       at ff_1v98_70c with them high (runs/crossings.txt), a spread no RC value fits; listed in
+       signoff/pending with two recorded attempts.
    * - 21
      - The comparator block bench fails at every corner: at an input common mode of 0.625 or 0.7 V
        the decisions do not follow the 1 mV input, and node a sits at 0.55 to 0.63 V in calibration.
@@ -199,3 +201,13 @@ added rows 15 to 22. Where no run covers a row yet, the last column says so.
      - The cmstep bench calibrates at 0.6 V, steps the electrodes to 0.3 V and back, and reads the
        gain at each level and the lowest OTA input common mode.
      - make cmstep at the three corners, recorded in runs/cmstep.txt.
+   * - 27
+     - The drawn core's standard-cell phase generator, put into the whole amplifier, moved the
+       offset of eight samples at tt_1v80_27c to as much as 95 uV. A counter flip-flop flips within
+       one time step as the blanking RC crosses its inverter threshold, so the counter skips a
+       phase, and the clock gate of the top clocked the flip-flops as run released their reset.
+     - serious
+     - Not fixed. The schematic keeps the transistor phase generator; the clock gate fault belongs to
+       the standard-cell generator alone. A drawn copy of the transistor generator is the way left.
+     - The offset bench with eight samples (three recorded attempts in doc/design_notes.rst,
+       Amplifier offset with the drawn core); listed in signoff/pending as layout_npath.

@@ -114,10 +114,16 @@ middle of the non-overlap gaps.
 ![Layout of npath](doc/npath_layout.png)
 
 The drawn core is not part of the amplifier yet. With its standard-cell phase generator in the
-whole amplifier, eight offset samples at tt_1v80_27c read -29.6 to 95.4 uV and the ss_1v62_0c
-transients aborted in a clean-clone CI run, so `xschem/npath.sch` keeps the transistor phase
-generator, the layout no longer matches it, and `signoff/npath.toml` is not run in CI. The
-figures below come from the core's own run against the standard-cell schematic.
+whole amplifier, a counter flip-flop flips within one time step as the blanking RC crosses its
+inverter threshold, the counter skips phases, and eight offset samples at tt_1v80_27c read up to
+95 uV (three recorded attempts, schematic and extracted, in doc/design_notes.rst under Amplifier
+offset with the drawn core). Those runs also cost 1.4 to 1.5 times the CPU of the transistor
+generator. So `xschem/npath.sch`, the cell that the amplifier uses, keeps the transistor phase
+generator, and the layout is checked against `xschem/npath_drawn.sch`, the same core with the
+standard-cell generator, which `make extract` netlists under the cell name npath.
+`signoff/npath.toml` runs in CI beside the amplifier's sign-off. The figures below come from the
+core's own run. A drawn copy of the transistor generator is the way left; `signoff/pending` lists
+layout_npath, extracted_rejection and fault_layout.
 
 `make extract` runs `signoff run signoff/npath.toml`: DRC (the kit's KLayout deck and Magic's full
 rules), netgen LVS, capacitance extraction and the filter bench on the extracted core. The planted
@@ -144,7 +150,7 @@ that everything that failed is listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make typ` | Runs the whole amplifier at tt_1v80_27c (calibration, then gain over two 500 Hz periods from 0.5 ms after done) and prints `gain_db`. |
-| `make check` | Runs the tcltest tests and the controller testbench, then `signoff run signoff/alpnull.toml` on every bench at every corner. This is the test command of CI. |
+| `make check` | Runs the tcltest tests and the controller testbench, draws the core, then `signoff run signoff/alpnull.toml` on every bench at every corner and, beside it, `signoff run signoff/npath.toml` on the drawn core. This is the test command of CI. |
 | `make layout` | Draws npath in Magic from `layout/npath.tcl` into `build/layout/npath.gds`. |
 | `make extract` | Runs `signoff run signoff/npath.toml` on the drawn core. |
 | `make corners CORNER=ss_1v62_0c` | Runs the amp bench at one corner. |
@@ -167,6 +173,7 @@ controller for ngspice's `d_cosim`.
 | `ota` | xschem leaf | folded cascode with an NMOS input pair of 400 um2 per device and continuous-time CMFB to vrep |
 | `trimdac` | xschem leaf | 6-bit binary-weighted current steering into the OTA folding nodes, half-step source |
 | `npath` | xschem leaf | R_S of 250 kOhm per side, two 40 pF floating MIM capacitors, eight switches and the phase generator with one RC non-overlap |
+| `npath_drawn` | xschem leaf | the drawn core's schematic: npath with a phase generator of sky130_fd_sc_hd cells, for LVS of `layout/npath.tcl`; not in the amplifier |
 | `stage2` | xschem leaf | NMOS common-source Miller stage with 30 pF per side, 5 pF across the outputs, CMFB to vocm, gate clamps, output short in calibration |
 | `comparator` | xschem leaf | StrongARM with SR latch |
 | `bias` | xschem leaf | bias current sinks, vcm, vrep and vocm |
