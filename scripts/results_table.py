@@ -84,7 +84,7 @@ def main(argv):
                 low, high = min(numbers), max(numbers)
                 text = number(low) if low == high else f"{number(low)} to {number(high)}"
                 if len(numbers) > 1:
-                    text += f" ({len(numbers)} samples)"
+                    text += f" ({len(numbers)} values)"
                 cells.append(text)
             netlist = ", ".join(sorted(netlists)) or "none"
             print(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {' | '.join(cells)} | {netlist} |")

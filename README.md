@@ -20,39 +20,67 @@ with 1.8 V devices, and the top level is hand-written SPICE.
 
 ## Results
 
-Every figure below is from the schematic (leaf cells as transistors, estimated wire loads on the
-top-level nets) and names the run that made it. The limits are the specification's.
+Run D is `.ci/run` on a clean clone of commit 1130e4b on this machine: 4447 s of wall time and
+583 CPU minutes. Its two sign-offs ended SIGNOFF OPEN, with every miss in `signoff/pending`.
+The table below is generated from the values.csv that both `signoff run`s left. Each cell is the
+least and greatest value at a corner over all its values there: the eight mismatch samples of
+the offset, cal and ripple rows, the four inserted offsets of cal_insert, the two loops of cmfb. In
+the
+Netlist column, schematic means the leaf cells as transistors with estimated wire loads on the
+top-level nets; the only extracted netlist is the drawn four-path core of `signoff/npath.toml`
+(the last row, which signoff labels schematic because the chopper and bias cells in its bench are
+not drawn), which the amplifier does not use yet (Drawn core, below). The model and logic rows
+are not built and read "not run".
 
-Three kinds of run made them. Run A is `.ci/run` on a clean clone of commit 3c2057a, whose
-`signoff run` ended SIGNOFF OPEN after 42 minutes on eight cores. Run B is `signoff sim` or a
-make target of single benches on the same circuits, at the corners named. Run C is `signoff sim`
-of the offset, cal and cal_insert benches at the three corners with eight fixed-seed samples,
-after the controller went to 8 cycles a bit, on a working tree that also held the Cin and chopper
-changes in progress at the time.
+| Row | Limit | Unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | Netlist |
+|---|---|---|---|---|---|---|
+| gain_typ | 39.7 to 40.3 | dB | 40.1 | not judged | not judged | schematic |
+| gain | 39.5 to 40.5 | dB | 40.1 | 40.14 | 39.99 | schematic |
+| amp_offset | -20 to 20 | uV | -0.7422 to 1.174 (8 values) | -3.647 to 1.53 (8 values) | -0.5788 to 1.029 (8 values) | schematic |
+| ota_residual | -0.8 to 0.8 | mV | -0.2324 to 0.3211 (8 values) | -0.2112 to 0.2811 (8 values) | -0.2645 to 0.3784 (8 values) | schematic |
+| rejection | at least 25 | dB | 35.85 | 36.35 | 33.13 | schematic |
+| noise | at most 60 | nV/rtHz | 43.78 | 40.49 | 49.72 | schematic |
+| cal_time | 0 to 2 | ms | 0.4963 | 0.4963 | 0.4963 | schematic |
+| supply | 0 to 80 | uA | 21.86 | not judged | not judged | schematic |
+| ripple | at most 5 (stretch) | mVpp | 0.0741 to 0.3844 (8 values) | 0.07475 to 0.9743 (8 values) | 0.07949 to 0.5007 (8 values) | schematic |
+| cmrr | at least 90 (stretch) | dB | not run | not run | not run | none |
+| ota_pretrim | -16 to 16 (stretch) | mV | -0.4038 to 0.2447 (8 values) | -0.3898 to 0.2402 (8 values) | -0.4155 to 0.248 (8 values) | schematic |
+| overshoot | 0 to 15 | % | 7.891 | 10.39 | 5.847 | schematic |
+| cmfb_margin | at least 45 | deg | 85.28 to 85.76 (2 values) | 84.83 to 86.23 (2 values) | 84.35 to 86.14 (2 values) | schematic |
+| startup | 0 to 200 | us | 37.5 | 43.75 | 31.25 | schematic |
+| model_gain | -0.2 to 0.2 | dB | not run | not run | not run | none |
+| rtl_bench | 0 to 0 |  | not run | not judged | not judged | none |
+| rtl_reset | 0 to 0 |  | not run | not judged | not judged | none |
+| flow_violations | 0 to 0 |  | not run | not judged | not judged | none |
+| setup_slow | at least 0 | ns | not run | not judged | not judged | none |
+| hold_slow | at least 0 | ns | not run | not judged | not judged | none |
+| setup_fast | at least 0 | ns | not run | not judged | not judged | none |
+| hold_fast | at least 0 | ns | not run | not judged | not judged | none |
+| handover_offset | -20 to 20 | uV | -3.108 | 7.667 | -12.08 | schematic |
+| cal_inserted_residual | -0.8 to 0.8 | mV | -0.2431 to 0.105 (4 values) | -0.2633 to 0.2633 (4 values) | -0.3472 to 0.03541 (4 values) | schematic |
+| cal_inserted_pretrim | -1 to 1 | mV | -0.04835 to 0.0521 (4 values) | -0.04465 to 0.05275 (4 values) | -0.09602 to 0.09832 (4 values) | schematic |
+| step_gain | 95 to 105 | V/V | 97.57 | 97.1 | 96.88 | schematic |
+| startup_ota_cm | -20 to 20 | mV | 3.846 | 4.154 | 4.216 | schematic |
+| startup_out_cm | -20 to 20 | mV | 13.09 | 10.52 | 15.23 | schematic |
+| startup_vcm | 0.85 to 1.15 | V | 1.005 | 1.079 | 0.9137 | schematic |
+| startup_gates | -5 to 5 | mV | -2e-06 | -7.999e-06 | 9.997e-08 | schematic |
+| cmfb_dc_gain | at least 20 | dB | 39.36 to 61.9 (2 values) | 38.95 to 62.74 (2 values) | 39.44 to 57.37 (2 values) | schematic |
+| dac_span | at least 16 | mV | 19.73 | 18.06 | 22.25 | schematic |
+| filter_gap | 20 to 50 | ns | 28.2 | 29.6 | 29 | schematic |
+| chop_margin | at least 0 | ns | 0.2 | 0.3 | 0.1 | schematic |
+| chopper_ron_in | at most 2000 | ohm | 452.3 | 676.4 | 372.3 | schematic |
+| chopper_ron_fb | at most 2000 | ohm | 589.8 | 1643 | 411.3 | schematic |
+| chopper_ron_out | at most 2000 | ohm | 585.7 | 1591 | 410.5 | schematic |
+| chopper_ron_in_low | at most 2000 | ohm | 378.7 | 482.2 | 334.4 | schematic |
+| chopper_ron_in_high | at most 2000 | ohm | 594.1 | 1330 | 431.5 | schematic |
+| rejection | at least 25 | dB | 36.28 | 35.76 | 34.26 | schematic |
 
-| Figure | Limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | Run |
-|---|---|---|---|---|---|
-| Gain at 500 Hz, at the pins (dB) | 39.7 to 40.3 at tt, 39.5 to 40.5 | 40.01 | 40.06 | 39.98 | A |
-| Gain at 500 Hz from the 10 kOhm source (dB) | none | 39.74 | 39.75 | 39.74 | A |
-| Calibration time after enable (ms) | 2 | 0.50 | 0.50 | 0.50 | C (done in every offset run) |
-| Supply current (uA) | 80 at tt | 21.9 | 21.1 | 23.1 | A |
-| OTA residual after calibration, 8 samples (mV) | -0.8 to 0.8 | -0.23 to 0.32 | -0.21 to 0.28 | -0.26 to 0.38 | C |
-| OTA offset before trim at the true mid-scale, 8 samples (mV) | -16 to 16 | -0.40 to 0.24 | -0.39 to 0.24 | -0.42 to 0.25 | C |
-| Trim span at the OTA input (mV) | at least 16 | 19.7 | 18.1 | 22.3 | A |
-| Input-referred noise at 40 kHz, park mode, .noise estimate (nV/rtHz) | 60 | 43.8 | 40.6 | 49.8 | A |
-| Step overshoot on chop-period averages (%) | 15 | 7.1 | 11.4 | 4.4 | A |
-| Smallest CMFB phase margin (deg) | at least 45 | 85.3 | 84.8 | 84.3 | A |
-| Start-up settling in calibrate mode (us) | 200 | 31.3 | 43.8 | 31.3 | A |
-| Four-path rejection of DC against 40 kHz (dB) | at least 25 | 36.3 | 37.8 | 33.2 | A |
-| Non-overlap gap between phases (ns) | 20 to 50 in the plan | 28.1 | 29.5 | 28.9 | A |
-| Chopper R_on at 0.45 / 0.6 V (ohm) | 2000 | 547 / 721 | 823 / 1632 | 450 / 523 | A |
-| Chopper R_on at 0.3 V (ohm) | none | 458 | 585 | 404 | B |
-| Amplifier offset after calibration, 8 samples (uV) | -20 to 20 | -0.74 to 1.17 | -3.65 to 1.53 | -0.58 to 1.03 | C |
-| Output ripple at 40 kHz, 8 samples (mVpp) | 5 (stretch) | 0.07 to 0.38 | 0.03 to 0.97 | 0.08 to 0.50 | C |
-| Read-back of a known 20 uV input (uV) | within 2 uV | 19.3 | not run | not run | `make inject` |
+Generated by scripts/results_table.py from the values.csv of Run D.
 
 The cal_insert bench puts a known offset in series with the OTA inputs during calibration, so
-that the trim must move far from its reset code. Every case ran without mismatch in run C. The
+that the trim must move far from its reset code. The codes below come from run C, `signoff sim` of
+the cal_insert bench at the three corners without mismatch, made before the last Cin and chopper
+changes; run D's residuals and offsets before trim are in the table above. The
 residual must stay within 0.8 mV, and the offset read before trim less the inserted one within
 1 mV, which shows that the insert reached the OTA with its sign.
 
@@ -65,24 +93,45 @@ residual must stay within 0.8 mV, and the offset read before trim less the inser
 
 The offset before trim read the inserted offset to within 0.10 mV in every case.
 
-The model rows, the logic's flow rows, the drawn core and the planted faults are not built or not
-run yet. `signoff/pending` lists each with its reason.
+Records kept outside CI, each in `runs/` with its exit status:
+
+| Record | Circuit | Result |
+|---|---|---|
+| `make mc` (runs/mc_tt_1v80_27c.txt) | commit 1130e4b, schematic | 30 samples at tt_1v80_27c: amp_offset -1.03 to 2.17 uV, ripple 0.019 to 0.42 mVpp, ota_residual -0.271 to 0.321 mV, offset before trim -0.888 to 0.561 mV, codes 30 to 32 |
+| `make crossings` (runs/crossings.txt) | commit 1130e4b, schematic | every block bench at five range crossings; filter_gap misses at ss_1v62_0c with passives low (17.9 ns), the comparator block bench fails at four crossings |
+| `make cmstep` (runs/cmstep.txt) | transistor phase generator, made in the earlier work on this issue, not rerun | gain 40.06 to 40.16 dB at 0.6 V and at 0.3 V common mode at the three corners |
+| `make inject` (runs/inject_tt_1v80_27c.txt) | an earlier circuit, not rerun | 19.3 uV read back from a known 20 uV input at tt_1v80_27c |
+
+The model rows, the logic's flow rows and two planted faults are not built yet. `signoff/pending`
+lists each with its reason.
 
 ## Simulation cost
 
 Each bench log (`run.log` of each run) ends with ngspice's `rusage all`, which gives the time
 points and the CPU time of the analysis, and `.ci/run` prints its wall time and its CPU time (user
-plus system of itself and its children). The whole-circuit benches and the cal bench take the
-CPU times below, measured with seven to nine ngspice runs on the eight cores.
+plus system of itself and its children). The CPU times below are run D's (Results), with eight to nine ngspice runs at a
+time on the eight cores, from the "Total analysis time" of each run log.
 
-| Bench | Runs in CI | CPU per run (s) | CPU in CI (min) | Run |
-|---|---|---|---|---|
-| amp (5.55 ms) | 3 | 660 to 686 | 34 | single amp runs at the three corners |
-| step (3.05 ms) | 3 | about 400 | 20 | run A, not measured since |
-| offset (1.27 ms, reltol 3e-4) | 24 | 163 to 182 | 69 | C |
-| cal (0.8 ms) | 24 | 37 to 52 | 16.5 | C |
-| cal_insert (0.8 ms) | 12 | 39 to 45 | 8.3 | C |
-| Total | 66 | | about 148 | |
+| Bench | Runs in CI | CPU per run (s) | CPU in CI (min) |
+|---|---|---|---|
+| amp | 3 | 2391 to 2444 | 120.4 |
+| cal | 24 | 130 to 188 | 65.6 |
+| cal_insert | 12 | 130 to 212 | 30.7 |
+| dacspan | 3 | 10 to 15 | 0.6 |
+| filter | 3 | 118 to 121 | 6.0 |
+| handover | 3 | 635 to 756 | 34.5 |
+| noise | 3 | 3 to 8 | 0.3 |
+| offset | 24 | 585 to 800 | 271.9 |
+| startup | 3 | 36 to 44 | 2.0 |
+| step | 3 | 940 to 951 | 47.3 |
+
+Run D took 4447 s of wall time and 583 CPU minutes, far outside CI's budget of 30 minutes and
+200 CPU minutes. Per run the benches cost three to four times what they cost in the earlier runs
+on this machine: the cal bench, unchanged since run C, took 130 to 188 s against 37 to 52 s in run
+C, and the amp bench 2,391 to 2,444 s for about 200,000 time points against 660 to 686 s before.
+The offset bench alone, 24 runs of 585 to 800 s, takes 272 CPU minutes. The cause of the slowdown
+(the machine or the circuits since run C) is not found, and the budget is not met on this machine;
+the landed CI run of the previous commit took 1,267 s on CI's machine.
 
 Run mode costs about 70 time points per microsecond at reltol 1e-4 and about 30 at 1e-3, against
 about 23 and 13 in calibrate mode, so the time a bench spends after done sets its cost. The offset
