@@ -85,11 +85,9 @@ blocks: netlists
 # generator that the layout draws; it is netlisted under the cell name npath for LVS.
 DRAWN_NETLIST := build/drawn/npath.spice
 
-$(DRAWN_NETLIST): xschem/npath_drawn.sch xschem/xschemrc
-	@mkdir -p $(@D) $(HOME)/.xschem
-	$(XSCHEM) -o $(@D) -N npath_drawn.spice $<
-	sed 's/^\*\*\.subckt npath_drawn /.subckt npath /; s/^\*\*\.ends/.ends/' $(@D)/npath_drawn.spice > $@
-	@grep -q '^\.subckt npath ' $@ || { echo "no subcircuit npath in $@"; rm -f $@; exit 1; }
+$(DRAWN_NETLIST): build/netlist/npath_drawn.spice
+	@mkdir -p $(@D)
+	sed 's/^\.subckt npath_drawn /.subckt npath /' $< > $@
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

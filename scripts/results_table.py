@@ -5,9 +5,10 @@ Usage: results_table.py RUN_NAME CONFIG VALUES_CSV [CONFIG VALUES_CSV ...]
 
 Each CONFIG is a signoff configuration (its included limits file is read too) and VALUES_CSV the
 spec/values.csv that `signoff run` left for it. Every [[spec]] row gets one line with its limit,
-the least and greatest value at each corner (over the samples where the row has them), and the
-netlist that signoff names. A corner that the row leaves out reads "not judged"; a row with no value in the file is printed as "not run", so a missing
-figure shows in the table instead of vanishing. The output is Markdown on standard output.
+the least and greatest of its values at each corner (mismatch samples, cases or loops), and the
+netlist that signoff names. A corner that the row leaves out reads "not judged", and a row with
+no value in the file reads "not run", so a missing figure shows in the table instead of
+vanishing. The output is Markdown on standard output.
 """
 import csv
 import os
@@ -63,16 +64,12 @@ def main(argv):
                 corner = line["where"].split()[0]
                 values.setdefault(line["row"], {}).setdefault(corner, []).append(
                     (float(line["value"]), line["netlist"]))
-        seen = set()
         for row in load_rows(config):
             name = row["name"]
-            if name in seen:
-                continue
-            seen.add(name)
             cells, netlists = [], set()
             judged = row.get("corners")
             for corner in CORNERS:
-                if judged and not any(corner.startswith(name_) for name_ in judged):
+                if judged and corner not in judged:
                     cells.append("not judged")
                     continue
                 found = values.get(name, {}).get(corner)
