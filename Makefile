@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/rtl/cal_ctrl.vvp
 
-.PHONY: all netlists rtl typ corners mc offset inject cmstep crossings blocks layout extract test check symbols clean
+.PHONY: all netlists rtl typ corners mc offset inject cmstep crossings blocks layout png extract test check symbols clean
 
 all: netlists rtl
 
@@ -81,27 +81,26 @@ crossings: netlists
 blocks: netlists
 	signoff sim benches/blocks.toml ota_block stage2_block comparator bias --corner $(CORNER)
 
-# Drawn four-path core. Its schematic, xschem/npath_drawn.sch, holds the standard-cell phase
-# generator that the layout draws; it is netlisted under the cell name npath for LVS.
-DRAWN_NETLIST := build/drawn/npath.spice
-
-$(DRAWN_NETLIST): build/netlist/npath_drawn.spice
-	@mkdir -p $(@D)
-	sed 's/^\.subckt npath_drawn /.subckt npath /' $< > $@
-
+# Drawn four-path core
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/npath.gds
 
 build/layout/npath.gds: layout/npath.tcl
 	@mkdir -p $(@D)
-	rm -f $(@D)/*.mag $(@D)/*.ext
+	rm -f $(@D)/*.mag $(@D)/*.ext $@
 	cd $(@D) && $(MAGIC) $(CURDIR)/layout/npath.tcl . > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep '^npath:' $(@D)/magic.log
-	@test -s $@
+	@test -s $@ || { tail -5 $(@D)/magic.log; exit 1; }
+
+# Layout picture of the README, written by its generator
+PYTHON_EXE ?= python3
+
+png: build/layout/npath.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/npath_layout.png
 
 # DRC, LVS, extraction and the filter bench on the extracted core
-extract: netlists layout $(DRAWN_NETLIST)
+extract: netlists layout
 	signoff run signoff/npath.toml
 
 test: rtl build/rtl/cal_ctrl_tb.vvp
@@ -110,7 +109,7 @@ test: rtl build/rtl/cal_ctrl_tb.vvp
 	@grep -q '^cal_ctrl: [0-9]* passed, 0 failed$$' build/rtl/cal_ctrl_tb.log
 
 # The drawn core's sign-off runs beside the amplifier's, its log printed after it
-check: test netlists layout $(DRAWN_NETLIST)
+check: test netlists layout
 	signoff run signoff/npath.toml > build/npath_check.log 2>&1 & core_pid=$$!; \
 	signoff run $(CONFIG); models=$$?; \
 	wait $$core_pid; core=$$?; cat build/npath_check.log; \

@@ -1,14 +1,13 @@
 Four-path core rejection
 .options num_threads=1 method=gear reltol=1e-4 trtol=1
 * Use Gear integration because trapezoidal steps of 0.1 us can flip the counter latches numerically.
-* Keep trtol at 1 because the default of 7 lets the master latch of a standard-cell counter
-* flip-flop jump state between clock edges, so the counter skips phases.
+* Keep trtol at 1, as in every whole-amplifier deck, where XSPICE devices force it.
 
 * Supply and controls
 vdd vdd 0 {vdd}
 vss vss 0 0
-* Hold run low for the first 0.5 us, before the first clock edge at 1 us, so that a generator
-* reset by run starts in phi1.
+* Hold run low for the first 0.5 us, before the first clock edge at 1 us, so that the generator
+* starts in phi1.
 vrun run 0 pwl(0 0 0.5u 0 0.52u {vdd})
 vcal cal 0 0
 

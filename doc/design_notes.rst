@@ -66,9 +66,13 @@ Amplifier offset with the drawn core
    standard cells carry diffusion areas and wiring capacitance: eight samples at tt_1v80_27c read
    -62.4 to 27.5 uV (three outside 20 uV) and ripple up to 7.4 mVpp. These runs took 760 to 970 s
    each against 515 to 684 s for the transistor generator at a similar load, so the 24 offset runs
-   alone would cost about 130 CPU minutes more in CI. The schematic keeps the transistor phase
-   generator, and the drawn core stays out of the amplifier; layout_npath in signoff/pending holds
-   the three attempts. The way left is a drawn copy of the transistor generator.
+   alone would cost about 130 CPU minutes more in CI. The fix was to draw the transistor phase
+   generator of xschem/npath.sch instead (100 transistors in an NMOS row and a PMOS row on either
+   side of a track channel), so the drawn core is the amplifier's own npath, and the standard-cell
+   schematic is gone. Every whole-circuit bench now simulates the extracted core. Four offset
+   samples at tt_1v80_27c with the extracted core, drawn with the earlier gap RC, read -0.53 to
+   1.48 uV and ripple up to 0.20 mVpp, against -0.30 to 1.17 uV for the same samples on the
+   schematic in run D.
 
 Device bypass broke the operating point
    ngspice's bypass option cut the transient time by about a quarter, but with it the operating
@@ -142,6 +146,27 @@ Co-simulation stopped by a rejected time step
    steps one of two short offset runs still stopped, so the offset bench runs at reltol 3e-4 and
    every whole-circuit bench keeps its 200 ns maximum step. The 24 offset runs at reltol 3e-4
    finished without it, but the amp and step benches at reltol 1e-3 remain exposed.
+
+CI four times slower on the same benches
+   The clean-clone CI run of 1130e4b took 4,447 s and 583 CPU minutes on this machine, and the
+   landed CI of 1de6246 took 4,506 s on CI's machine, against 1,267 s for ee5e403, whose
+   amplifier benches, circuits and limits are the same (the later commits changed only the filter
+   bench's trtol and the drawn core's own check). The cal bench run of tt_1v80_27c sample 1 takes
+   the same 15,574 time points in each, and it took 71 s alone, 100 to 138 s with seven copies
+   beside it and 150 s in CI, against 37 to 52 s a run in run C. A whole-circuit point costs about
+   4 ms alone and 14 ms in CI, so the machine, not the circuits, set the cost of that run.
+
+Looser time-step control moved the offset
+   ngspice lowers trtol from 7 to 1 in every deck that holds an XSPICE device, and set xtrtol=7
+   keeps 7. On offset sample 1 at tt_1v80_27c it cut the time points from 48,776 to 25,998 but
+   moved amp_offset from 0.39 to -0.82 uV, and trtol 3 moved it to -4.69 uV with the ripple up from
+   0.12 to 0.50 mVpp, more than a tenth of the row's margin, because a marginal trim decision
+   lands on another code. ngspice's bypass option moved the same run to 6.01 uV. In the cal bench
+   trtol 7 read the same residuals to six digits, but three of four inserted-offset runs at
+   ss_1v62_0c then stopped with a time reversal in the Icarus shim (above). The benches keep trtol
+   1 and no bypass. The cal bench now enables the controller at 62.5 us instead of 200 us and stops
+   100 us after done, because its harness is static from 5 us on; its figures read the same to
+   five digits (eight samples at tt_1v80_27c, four inserts at ss_1v62_0c) with 17 % fewer points.
 
 Pretrim offset read half a step low
    The cal bench read the offset before trim with the half-step source off, at code 100000, which is
@@ -230,9 +255,20 @@ Filter gap at ss with low passives
    one time step while the slower inverter output crossed mid-supply, so a phase went missing and
    the rejection read 25.3 dB. That run used the filter bench at the default trtol of 7, before the
    bench moved to trtol 1 for the drawn core; it was not repeated at trtol 1, and the change was
-   not kept, because the whole amplifier (at trtol 1) showed the same kind of flip. The standard-cell generator of the drawn core read
-   27.6 and 44.9 ns at the two ends in its own run, but it is not in the amplifier (above).
-   crossings_filter_gap in signoff/pending holds the miss.
+   not kept, because the whole amplifier (at trtol 1) showed the same kind of flip. Rerun at trtol
+   1, those sizes kept every phase at ss_1v62_0c and 70 C (40.5 ns, 35.9 dB).
+
+   The third attempt feeds the RC from clkb and follows it with two inverters. The first (PMOS
+   1.5 um, NMOS 0.65 um, L 0.15 um) switches near mid-supply, so the gap follows the RC, and a
+   minimum-size second inverter squares its output, so ckrb falls in 0.5 to 2.1 ns instead of the
+   4 to 15 ns of the single balanced inverter and the latches never see a slow edge. The second
+   inversion is why RD hangs on clkb. RD is 64 um long (65 kOhm) and CD is 18 x 18 um (0.66 pF).
+   The filter bench at trtol 1 read a gap of 32.2, 41.9 and 24.9 ns at tt_1v80_27c, ss_1v62_0c and
+   ff_1v98_70c and 24.1 to 42.0 ns at the five crossings and at ss_1v62_0c with low passives and
+   70 C, with rejection of 31.4 to 36.9 dB. Most of the spread of 1.74 to 1 that is left comes from
+   the passives: res_high_po moves from 277 to 370 ohm/sq and the MIM capacitance by about 28 %
+   between their corners. The offset bench without mismatch read 0.07 uV and 0.27 mVpp at
+   ss_1v62_0c and 0.00 uV and 0.40 mVpp at ff_1v98_70c with this generator on the schematic.
 
 Counter start without a reset
    The drawn phase generator first used flip-flops without a reset, and the filter bench's initial
@@ -259,6 +295,27 @@ Counter latches that jumped between clock edges
    periods in order at ss_1v62_0c with low resistors and capacitors in the filter bench. The whole
    amplifier runs at trtol 1 anyway, because of its XSPICE bridges, and the flip still came there
    (Amplifier offset with the drawn core, above), so trtol 1 is not a cure.
+
+Generator slots offset by integer division
+   The first build of the drawn transistor phase generator placed XMN2 (L 1 um) 0.5 um left of its
+   slot, with its vss strip over the gate and eight metal 1 spacing errors. Tcl divides the
+   integer 1 by 2 to 0 and -1 by 2 to -1. Every slot offset now divides by 2.0.
+
+Tap contacts without local interconnect
+   The local interconnect of each supply rail first ran only between the rail and its tap strip,
+   so the tap contacts at the rail ends had none over them (li.5). It now covers the rail, the
+   strip and the gap between them.
+
+Old GDS kept after a script error
+   Magic exits with status 0 when the layout script stops on an error, and the layout target
+   deleted only the .mag and .ext files, so it passed on the GDS of the build before. The target
+   now deletes the GDS too and prints the end of Magic's log when none is written.
+
+Floating end dummies of R_S
+   The two end dummies of R_S had their heads joined and nothing else connected, so the operating
+   point of the filter bench was singular on their net. ngspice fell back to a transient operating
+   point, where the .ic on q1 and q2 did not set the counter, and one corner started a phase late
+   (align_deg near 90). Both dummies are now tied to vss through the channel's vss track.
 
 Reruns outside signoff that did not repeat
    An ngspice rerun of a signoff run folder read 35.1 dB where signoff had read 25.3 dB, because

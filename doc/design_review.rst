@@ -150,9 +150,9 @@ Where no run covers a row yet, the last column says so.
      - The sources follow vrep from the bias cell, and every edge of cks, cksb, cko and ckob must fall
        inside the phi2/phi3 and phi4/phi1 gaps.
      - The rows filter_gap (20 to 50 ns) and chop_margin (at least 0 ns) at every corner and in make
-       crossings. The gap reads 17.9 ns at ss_1v62_0c with resistors and capacitors low and 49.3 ns
-       at ff_1v98_70c with them high (runs/crossings.txt), a spread no RC value fits; listed in
-       signoff/pending with two recorded attempts.
+       crossings. With one inverter after the RC the gap read 17.9 to 49.3 ns over the crossings.
+       The RC now hangs on clkb and two inverters follow it, and make crossings reads 26.7 to
+       45.1 ns on the extracted core (runs/crossings.txt).
    * - 21
      - The comparator block bench fails at every corner: at an input common mode of 0.625 or 0.7 V
        the decisions do not follow the 1 mV input, and node a sits at 0.55 to 0.63 V in calibration.
@@ -207,7 +207,8 @@ Where no run covers a row yet, the last column says so.
        one time step as the blanking RC crosses its inverter threshold, so the counter skips a
        phase, and the clock gate of the top clocked the flip-flops as run released their reset.
      - serious
-     - Not fixed. The schematic keeps the transistor phase generator; the clock gate fault belongs to
-       the standard-cell generator alone. A drawn copy of the transistor generator is the way left.
-     - The offset bench with eight samples (three recorded attempts in doc/design_notes.rst,
-       Amplifier offset with the drawn core); listed in signoff/pending as layout_npath.
+     - The layout now draws the transistor phase generator of the schematic, and the standard-cell
+       generator with its clock gate is gone. npath has its layout in the amplifier's configuration,
+       so every whole-circuit bench simulates the extracted core.
+     - Every whole-circuit row in CI, on the extracted core (doc/design_notes.rst, Amplifier offset
+       with the drawn core).

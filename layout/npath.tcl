@@ -2,7 +2,6 @@
 
 set out [lindex $argv end]
 if {$out eq "" || [string match *.tcl $out]} { set out build/layout }
-set lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 puts "npath: building into $out"
 
 drc off
@@ -213,271 +212,246 @@ foreach net {ap an} {
 }
 puts "npath: series resistors placed"
 
-# Phase generator row
-set cells {
-    tap1 tapvpwrvgnd_1 {}
-    x1 inv_1 {A ckr Y ckrb}
-    x2 nand2_1 {A clk B ckrb Y blankb}
-    x3 nand2_1 {A blankb B run Y hold}
-    x4 dfrbp_1 {CLK hold D q2b RESET_B run Q q1 Q_N q1b}
-    x5 dfrbp_1 {CLK hold D q1 RESET_B run Q q2 Q_N q2b}
-    tap2 tapvpwrvgnd_1 {}
-    x6 nor3_1 {A q1 B q2 C hold Y phi1}
-    x7 nor3_1 {A q1b B q2 C hold Y phi2}
-    x8 nor3_1 {A q1b B q2b C hold Y phi3}
-    x9 nor3_1 {A q1 B q2b C hold Y phi4}
-    tap3 tapvpwrvgnd_1 {}
-    x10 inv_1 {A q2r Y q2db}
-    x11 inv_1 {A q2db Y q2d}
-    x12 a22oi_1 {A1 run A2 q2d B1 run B2 cksb Y cks}
-    x13 nor2_1 {A q2db B cks Y cksb}
-    x14 a221oi_1 {A1 run A2 q2d B1 run B2 ckob C1 cal Y cko}
-    x15 nor3_1 {A q2db B cko C cal Y ckob}
-    tap4 tapvpwrvgnd_1 {}
+# Phase generator, NMOS row under the track channel and PMOS row over it
+# A slot is one gate column, an NMOS and a PMOS or either alone, each as name W L left gate right.
+# Every pin takes its own metal 2 column, so the two devices of a slot must agree on each column
+# unless one of them is on its rail there.
+set slots {
+    {XMN78 0.42 0.15 cks_n run cks}      {XMP77 0.84 0.15 vdd run cks}
+    {XMN79 0.42 0.15 vss q2 cks_n}       {XMP75 0.84 0.15 cks_p q2 vdd}
+    {XMN80 0.42 0.15 vss cksb cks_n}     {}
+    {XMN83 0.42 0.15 vss q2b cksb}       {XMP81 0.84 0.15 cksb_p0 q2b vdd}
+    {XMN84 0.42 0.15 vss cks cksb}       {XMP82 0.84 0.15 cksb_p0 cks cksb}
+    {XMN89 0.42 0.15 vss cal cko}        {XMP85 0.84 0.15 cko_p1 cal vdd}
+    {XMN90 0.42 0.15 cko run cko_n}      {}
+    {XMN91 0.42 0.15 vss q2 cko_n}       {}
+    {XMN92 0.42 0.15 vss ckob cko_n}     {}
+    {XMN96 0.42 0.15 vss q2b ckob}       {XMP93 0.84 0.15 ckob_p0 q2b vdd}
+    {XMN97 0.42 0.15 vss cko ckob}       {}
+    {XMN98 0.42 0.15 vss cal ckob}       {XMP95 0.84 0.15 ckob_p1 cal ckob}
+    {}                                   {XMP76 0.84 0.15 cks_p cksb cks}
+    {}                                   {XMP86 0.84 0.15 cko_p1 run cko}
+    {}                                   {XMP87 0.84 0.15 cko_p1 q2 cko_p2}
+    {}                                   {XMP88 0.84 0.15 cko_p2 ckob cko}
+    {}                                   {XMP94 0.84 0.15 ckob_p0 cko ckob_p1}
+    {XMN54 0.42 0.15 vss q1 phi1}        {XMP51 1.5 0.15 phi1_p0 q1 vdd}
+    {XMN55 0.42 0.15 vss q2 phi1}        {}
+    {XMN56 0.42 0.15 vss holdb phi1}     {XMP53 1.5 0.15 phi1_p1 holdb phi1}
+    {XMN60 0.42 0.15 vss q1b phi2}       {XMP57 1.5 0.15 phi2_p0 q1b vdd}
+    {XMN61 0.42 0.15 vss q2 phi2}        {}
+    {XMN62 0.42 0.15 vss holdb phi2}     {XMP59 1.5 0.15 phi2_p1 holdb phi2}
+    {XMN66 0.42 0.15 vss q1b phi3}       {XMP63 1.5 0.15 phi3_p0 q1b vdd}
+    {XMN67 0.42 0.15 vss q2b phi3}       {}
+    {XMN68 0.42 0.15 vss holdb phi3}     {XMP65 1.5 0.15 phi3_p1 holdb phi3}
+    {XMN72 0.42 0.15 vss q1 phi4}        {XMP69 1.5 0.15 phi4_p0 q1 vdd}
+    {XMN73 0.42 0.15 vss q2b phi4}       {}
+    {XMN74 0.42 0.15 vss holdb phi4}     {XMP71 1.5 0.15 phi4_p1 holdb phi4}
+    {}                                   {XMP52 1.5 0.15 phi1_p0 q2 phi1_p1}
+    {}                                   {XMP58 1.5 0.15 phi2_p0 q2 phi2_p1}
+    {}                                   {XMP64 1.5 0.15 phi3_p0 q2b phi3_p1}
+    {}                                   {XMP70 1.5 0.15 phi4_p0 q2b phi4_p1}
+    {XMN17 0.42 0.15 q2n clkb q1_m1}     {}
+    {XMN20 0.42 0.15 vss q1_m1 q1_m2}    {XMP19 0.84 0.15 vdd q1_m1 q1_m2}
+    {XMN23 0.42 0.15 q1_m1 clk q1_m1_cn} {}
+    {XMN24 0.42 0.15 vss q1_m2 q1_m1_cn} {XMP21 0.84 0.15 q1_m1_cp q1_m2 vdd}
+    {XMN25 0.42 0.15 q1_m2 blank q1b}    {}
+    {XMN28 0.42 0.15 vss q1b q1}         {XMP27 0.84 0.15 vdd q1b q1}
+    {XMN31 0.42 0.15 q1b blankb q1b_cn}  {}
+    {XMN32 0.42 0.15 vss q1 q1b_cn}      {XMP29 0.84 0.15 q1b_cp q1 vdd}
+    {}                                   {XMP18 0.84 0.15 q1_m1 clk q2n}
+    {}                                   {XMP22 0.84 0.15 q1_m1_cp clkb q1_m1}
+    {}                                   {XMP26 0.84 0.15 q1b blankd q1_m2}
+    {}                                   {XMP30 0.84 0.15 q1b_cp blank q1b}
+    {XMN33 0.42 0.15 q1 clkb q2_m1}      {}
+    {XMN36 0.42 0.15 vss q2_m1 q2_m2}    {XMP35 0.84 0.15 vdd q2_m1 q2_m2}
+    {XMN39 0.42 0.15 q2_m1 clk q2_m1_cn} {}
+    {XMN40 0.42 0.15 vss q2_m2 q2_m1_cn} {XMP37 0.84 0.15 q2_m1_cp q2_m2 vdd}
+    {XMN41 0.42 0.15 q2_m2 blank q2b}    {}
+    {XMN44 0.42 0.15 vss q2b q2}         {XMP43 0.84 0.15 vdd q2b q2}
+    {XMN47 0.42 0.15 q2b blankb q2b_cn}  {}
+    {XMN48 0.42 0.15 vss q2 q2b_cn}      {XMP45 0.84 0.15 q2b_cp q2 vdd}
+    {XMN50 0.42 0.15 vss q2 q2n}         {XMP49 0.84 0.15 vdd q2 q2n}
+    {}                                   {XMP34 0.84 0.15 q2_m1 clk q1}
+    {}                                   {XMP38 0.84 0.15 q2_m1_cp clkb q2_m1}
+    {}                                   {XMP42 0.84 0.15 q2b blankd q2_m2}
+    {}                                   {XMP46 0.84 0.15 q2b_cp blank q2b}
+    {XMN2 0.65 0.15 vss ckrc ckr}        {XMP1 1.5 0.15 vdd ckrc ckr}
+    {XMN100 0.42 0.15 vss ckr ckrb}      {XMP99 0.84 0.15 vdd ckr ckrb}
+    {XMN5 0.42 0.15 blankb_n clk blankb} {XMP3 0.84 0.15 vdd clk blankb}
+    {XMN6 0.42 0.15 vss ckrb blankb_n}   {XMP4 0.84 0.15 blankb ckrb vdd}
+    {XMN8 0.42 0.15 vss blankb blank}    {XMP7 0.84 0.15 vdd blankb blank}
+    {XMN10 0.42 0.15 vss blank blankd}   {XMP9 0.84 0.15 vdd blank blankd}
+    {XMN13 0.42 0.15 holdb_n blankb holdb} {XMP11 0.84 0.15 vdd blankb holdb}
+    {XMN14 0.42 0.15 vss run holdb_n}    {XMP12 0.84 0.15 holdb run vdd}
+    {XMN16 0.42 0.15 vss clk clkb}       {XMP15 0.84 0.15 vdd clk clkb}
 }
-set nets {vss vdd clk run cal ckr ckrb blankb hold q1 q1b q2 q2b phi1 phi2 phi3 phi4 q2r q2db q2d cks cksb cko ckob}
 set ports {vss vdd clk run cal cks cksb cko ckob}
-set yrow 330.0
-set ych 334.5
-set t 0
-foreach net $nets { set track($net) [expr {$ych + 0.8 * $t}]; incr t }
+set yn 330.0
 
-# Read pin shapes from the kit LEF
-set fh [open $lef]
-set leftext [read $fh]
-close $fh
-proc pins {macro} {
-    global leftext
-    set start [string first "MACRO sky130_fd_sc_hd__$macro\n" $leftext]
-    set stop [string first "END sky130_fd_sc_hd__$macro\n" $leftext $start]
-    set body [string range $leftext $start $stop]
-    set result {}
-    set pin ""
-    set layer ""
-    foreach line [split $body \n] {
-        set line [string trim $line]
-        if {[regexp {^PIN (\S+)} $line -> pin]} { set layer "" }
-        if {[regexp {^OBS} $line]} { set pin "" }
-        if {[regexp {^LAYER (\S+)} $line -> layer]} {}
-        if {$pin ne "" && $layer eq "li1" && [regexp {^RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)} $line -> x1 y1 x2 y2]} {
-            dict lappend result $pin [list $x1 $y1 $x2 $y2]
-        }
-    }
-    return $result
-}
-
-# Candidate access points on a pin, clear of the rails and of the flop's own metal 1
-proc candidates {rects target macro} {
-    set result {}
-    foreach r $rects {
-        lassign $r x1 y1 x2 y2
-        if {$x2 - $x1 < 0.1699 || $y2 - $y1 < 0.1699} continue
-        for {set y [expr {$y1 + 0.085}]} {$y <= $y2 - 0.085 + 1e-6} {set y [expr {$y + 0.1}]} {
-            if {$y < 0.55 || $y > 2.19} continue
-            for {set x [expr {$x1 + 0.085}]} {$x <= $x2 - 0.085 + 1e-6} {set x [expr {$x + 0.05}]} {
-                lappend result [list $x $y [expr {abs($y - $target)}]]
-            }
-        }
-    }
-    return $result
-}
-
-# Permutations of a short list
-proc permutations {items} {
-    if {[llength $items] <= 1} { return [list $items] }
-    set result {}
-    foreach item $items {
-        foreach rest [permutations [lsearch -all -inline -not -exact $items $item]] {
-            lappend result [concat [list $item] $rest]
-        }
-    }
-    return $result
-}
-
-# Margin of a point against the stubs already placed
-proc clearance {x y taken} {
-    set margin 10.0
-    foreach point $taken {
-        lassign $point tx ty
-        set need [expr {abs($ty - $y) < 0.5 ? 0.42 : 0.36}]
-        set margin [expr {min($margin, abs($tx - $x) - $need)}]
-    }
-    return $margin
-}
-
+# Place the slots along the row and collect the pins of each net
 set x 100.0
-set stubs {}
-set joins {x12 {1.115 1.595} x14 {1.555 2.0725}}
-set widths {tapvpwrvgnd_1 0.46 inv_1 1.38 nand2_1 1.38 dfrbp_1 10.58 nor3_1 1.84 nor2_1 1.38 a22oi_1 2.76 a221oi_1 3.22}
-
-# Fixed flop access as x, via y and contact y
-# The flop's own metal 1 at y 1.075 to 1.305 leaves no room for a via on CLK, so CLK is
-# contacted at y 1.1 and jogged down on metal 1 to a via at y 0.7. RESET_B is a metal 1 pin.
-set access {dfrbp_1 {CLK {0.2 0.7 1.1} D {1.6 0.74 0.74} RESET_B {7.19 1.1 {}} Q {8.8 2.0 2.0} Q_N {10.3 2.0 2.0}}}
-foreach {inst macro conn} $cells {
-    box values [um $x] [um $yrow] [um $x] [um $yrow]
-    getcell sky130_fd_sc_hd__$macro
-    identify $inst
-    set shapes [pins $macro]
-    set keepout {}
-
-    # Join a second input on the same net with metal 1 to save a stub
-    if {[dict exists $joins $inst]} {
-        lassign [dict get $joins $inst] xa xb
-        mcon [expr {$x + $xa}] [expr {$yrow + 0.8}]
-        mcon [expr {$x + $xb}] [expr {$yrow + 0.8}]
-        rect m1 [expr {$x + $xa - 0.145}] [expr {$yrow + 0.685}] [expr {$x + $xb + 0.145}] [expr {$yrow + 0.915}]
-        set keepout [list [expr {$xa - 0.5}] [expr {$xb + 0.5}]]
-        set px [expr {$x + $xa}]
-        set py [expr {$yrow + 0.8}]
-        via1v $px $py
-        rect m2 [expr {$px - 0.07}] $py [expr {$px + 0.07}] $track([dict get $conn A1])
-        via2 $px $track([dict get $conn A1])
-        lappend tspan([dict get $conn A1]) $px
-        lappend stubs [list $px $py]
-        dict unset conn A1
-        dict unset conn B1
+set previous {}
+set devices {}
+set wmax 0.0
+foreach {nmos pmos} $slots {
+    set off 0.46
+    foreach device [list $nmos $pmos] {
+        if {$device ne ""} { set off [expr {max($off, [lindex $device 2] / 2.0 + 0.385)}] }
     }
-    set pinlist {}
-    foreach {pin net} $conn { lappend pinlist $pin }
-    set bestset {}
-    set bestmin -1e9
-    set perms [lrange [permutations $pinlist] 0 119]
-    if {[dict exists $access $macro]} {
-        set perms {}
-        set bestmin 10.0
-        foreach {pin net} $conn {
-            lassign [dict get $access $macro $pin] ax ay
-            set point [list [expr {$x + $ax}] [expr {$yrow + $ay}]]
-            set bestmin [expr {min($bestmin, [clearance {*}$point [concat $stubs [dict values $bestset]]])}]
-            dict set bestset $pin $point
+    foreach low [lrange $nmos 3 5] high [lrange $pmos 3 5] {
+        if {$low ni {"" vss} && $high ni {"" vdd} && $low ne $high} { error "npath: $low and $high share a column" }
+    }
+    if {$previous ne ""} { set x [expr {$x + $previous + $off + 0.58}] }
+    set previous $off
+    foreach device [list $nmos $pmos] kind {n p} {
+        if {$device eq ""} continue
+        lassign $device name w l left gate right
+        lappend devices [list $kind $x $off {*}$device]
+        if {$kind eq "p"} { set wmax [expr {max($wmax, $w)}] }
+        foreach net [list $left $gate $right] dx [list -$off 0 $off] {
+            if {$net ni {vss vdd}} { lappend tspan($net) [expr {$x + $dx}] }
         }
     }
-    foreach perm $perms {
-        set chosen {}
-        set worst 1e9
-        foreach pin $perm {
-            set target [expr {[lsearch {Y Q Q_N} $pin] >= 0 ? 2.0 : 1.05}]
-            set best {}
-            set score -1e9
-            foreach c [candidates [dict get $shapes $pin] $target $macro] {
-                lassign $c cx cy off
-                if {$keepout ne "" && $cx > [lindex $keepout 0] && $cx < [lindex $keepout 1] && $cy < 1.23} continue
-                set m [clearance [expr {$x + $cx}] [expr {$yrow + $cy}] [concat $stubs [dict values $chosen]]]
-                set v [expr {min($m, 0.1) - 0.02 * $off}]
-                if {$v > $score} { set score $v; set best [list [expr {$x + $cx}] [expr {$yrow + $cy}]]; set bm $m }
-            }
-            dict set chosen $pin $best
-            set worst [expr {min($worst, $bm)}]
-        }
-        if {$worst > $bestmin} { set bestmin $worst; set bestset $chosen }
-        if {$bestmin >= 0.1} break
-    }
-    if {$bestmin < 0} { puts "npath: warning, pins of $inst are crowded ($bestmin) $bestset" }
-    set chosen [dict values $bestset]
-    foreach {pin net} $conn {
-        lassign [dict get $bestset $pin] px py
-        if {[dict exists $access $macro]} {
-            set cy [lindex [dict get $access $macro $pin] 2]
-            if {$cy ne ""} { mcon $px [expr {$yrow + $cy}] }
-            if {$cy ne "" && abs($yrow + $cy - $py) > 1e-6} {
-                rect m1 [expr {$px - 0.13}] [expr {$py - 0.18}] [expr {$px + 0.13}] [expr {$yrow + $cy + 0.145}]
-            }
-        } else {
-            mcon $px $py
-        }
-        via1v $px $py
-        rect m2 [expr {$px - 0.07}] $py [expr {$px + 0.07}] $track($net)
-        via2 $px $track($net)
-        lappend tspan($net) $px
-    }
-    set stubs [concat $stubs $chosen]
-    if {$inst eq "tap1"} { set vssx [expr {$x + 0.23}]; lappend stubs [list $vssx $yrow] }
-    if {$inst eq "tap2"} { set vddx [expr {$x + 0.23}]; lappend stubs [list $vddx [expr {$yrow + 2.72}]] }
-    if {![string match tap* $inst]} {
-        box values [um [expr {$x + [dict get $widths $macro]}]] [um $yrow] [um [expr {$x + [dict get $widths $macro]}]] [um $yrow]
-        getcell sky130_fd_sc_hd__fill_1
-        set x [expr {$x + 0.46}]
-    }
-    set x [expr {$x + [dict get $widths $macro]}]
 }
-set rowend $x
-puts "npath: phase generator row placed, [format %.2f [expr {$rowend - 100.0}]] um long"
+set rowend [expr {$x + $previous}]
 
-# Supply stubs from the rails at the taps
-via1 $vssx $yrow
-rect m2 [expr {$vssx - 0.13}] $yrow [expr {$vssx + 0.13}] $track(vss)
-via2 $vssx $track(vss)
-lappend tspan(vss) $vssx
-via1 $vddx [expr {$yrow + 2.72}]
-rect m2 [expr {$vddx - 0.13}] [expr {$yrow + 2.72}] [expr {$vddx + 0.13}] $track(vdd)
-via2 $vddx $track(vdd)
-lappend tspan(vdd) $vddx
+# Add the supply stubs, the delay RC, the dummy ring, the phase feeds and the ports
+set xvss 98.5
+set xvdd 99.0
+set xd 97.0
+set xrc [expr {ceil($rowend) + 3.0}]
+set xc [expr {$xrc + 18.0}]
+set hw 9.0
+lappend tspan(vss) $xvss $xd $xc $xseg(0) $xseg(21)
+lappend tspan(vdd) $xvdd
+lappend tspan(clkb) $xrc
+lappend tspan(ckrc) [expr {$xrc + 1.5}] [expr {$xc - $hw - 3.0}]
+foreach net {phi1 phi2 phi3 phi4} dx {-0.5 0.5 -1.5 1.5} {
+    set xf($net) [expr {$xmid + $dx}]
+    lappend tspan($net) $xf($net)
+}
+foreach net $ports { lappend tspan($net) 88.0 }
 
-# Delay resistors and capacitors right of the row
-set xrc [expr {ceil($rowend) + 2.0}]
-set yrc [expr {$ych + 0.8 * [llength $nets] + 3.0}]
-foreach name {XRD XRE} len {76 36} low {clk q2} high {ckr q2r} {
-    set hl [expr {$len / 2.0 + 1.0}]
-    set yc [expr {$yrc + $hl + 1.2}]
-    place sky130_fd_pr__res_high_po_0p35 $name $xrc $yc -0.175 [expr {-$hl - 1.08}] l $len guard 0
-    via1 $xrc [expr {$yc - $hl}]
-    rect m2 [expr {$xrc - 0.13}] $track($low) [expr {$xrc + 0.13}] [expr {$yc - $hl}]
-    via2 $xrc $track($low)
-    lappend tspan($low) $xrc
-    via1 $xrc [expr {$yc + $hl}]
-    rect m2 [expr {$xrc - 0.13}] [expr {$yc + $hl - 0.13}] [expr {$xrc + 1.63}] [expr {$yc + $hl + 0.13}]
-    rect m2 [expr {$xrc + 1.37}] $track($high) [expr {$xrc + 1.63}] [expr {$yc + $hl + 0.13}]
-    via2 [expr {$xrc + 1.5}] $track($high)
-    lappend tspan($high) [expr {$xrc + 1.5}]
-    set xrc [expr {$xrc + 4.0}]
+# Share a track between nets whose spans lie 0.8 um apart
+set ych [expr {$yn + 1.6}]
+set extents {}
+foreach net [lsort [array names tspan]] {
+    lappend extents [list [tcl::mathfunc::min {*}$tspan($net)] [tcl::mathfunc::max {*}$tspan($net)] $net]
 }
-set xc [expr {$xrc + 14.0}]
-foreach name {XCD XCE} size {18 16} net {ckr q2r} {
-    set hw [expr {$size / 2.0}]
-    set yc [expr {$yrc + $hw + 4.0}]
-    place sky130_fd_pr__cap_mim_m3_1 $name $xc $yc [expr {-$hw - 0.93}] [expr {-$hw - 0.2}] w $size l $size
-    rect m4 [expr {$xc - $hw - 3.4}] [expr {$yc - 0.5}] [expr {$xc - $hw}] [expr {$yc + 0.5}]
-    set xv [expr {$xc - $hw - 3.0}]
-    stack $xv $yc
-    rect m2 [expr {$xv - 0.13}] $track($net) [expr {$xv + 0.13}] $yc
-    via2 $xv $track($net)
-    lappend tspan($net) $xv
-    rect m3 [expr {$xc - 1}] [expr {$yc - $hw - 1.6}] [expr {$xc + 1}] [expr {$yc - $hw}]
-    via2 $xc [expr {$yc - $hw - 1.2}]
-    rect m2 [expr {$xc - 0.13}] $track(vss) [expr {$xc + 0.13}] [expr {$yc - $hw - 1.2}]
-    via2 $xc $track(vss)
-    lappend tspan(vss) $xc
-    set xc [expr {$xc + $size + 8.0}]
+set ends {}
+foreach extent [lsort -real -index 0 $extents] {
+    lassign $extent lo hi net
+    set t 0
+    while {$t < [llength $ends] && [lindex $ends $t] > $lo - 0.8} { incr t }
+    if {$t == [llength $ends]} { lappend ends $hi } else { lset ends $t $hi }
+    set track($net) [expr {$ych + 0.8 * $t}]
 }
+set ytop [expr {$ych + 0.8 * [llength $ends] + $wmax + 0.3}]
+
+# Draw the transistors and take each pin to its track
+# The offsets follow the kit generator's nf 1 device with its gate contact toward the channel.
+foreach device $devices {
+    lassign $device kind x off name w l left gate right
+    if {$kind eq "n"} {
+        place sky130_fd_pr__nfet_01v8 $name $x $yn [expr {-$l / 2.0 - 0.29}] 0 w $w l $l nf 1 guard 0 topc 1 botc 0
+        set ysd [expr {$yn + 0.13 + $w / 2.0}]
+        set ygate [expr {$yn + $w + 0.455}]
+        set yrail [expr {$yn - 0.55}]
+        set rail vss
+    } else {
+        place sky130_fd_pr__pfet_01v8 $name $x $ytop [expr {-$l / 2.0 - 0.47}] [expr {-$w - 0.5}] w $w l $l nf 1 guard 0 topc 0 botc 1
+        set ysd [expr {$ytop - $w / 2.0}]
+        set ygate [expr {$ytop - $w - 0.37}]
+        set yrail [expr {$ytop + 0.55}]
+        set rail vdd
+    }
+    foreach net [list $left $gate $right] side {-1 0 1} {
+        set xp [expr {$x + $side * $off}]
+        if {$net eq $rail} {
+            set xstrip [expr {$x + $side * ($l / 2.0 + 0.145)}]
+            rect m1 [expr {$xstrip - 0.115}] $ysd [expr {$xstrip + 0.115}] $yrail
+            continue
+        }
+        set yp $ygate
+        if {$side} {
+            set yp $ysd
+            rect m1 [expr {$x + $side * ($l / 2.0 + 0.1)}] [expr {$yp - 0.13}] $xp [expr {$yp + 0.13}]
+        }
+        via1 $xp $yp
+        rect m2 [expr {$xp - 0.07}] $yp [expr {$xp + 0.07}] $track($net)
+        via2 $xp $track($net)
+    }
+}
+puts "npath: phase generator placed, [llength $devices] transistors, [format %.2f [expr {$rowend - 100.0}]] um long, [llength $ends] tracks"
+
+# Draw the supply rails, each with a tap strip on its far side
+set xr1 [expr {$xvss - 0.4}]
+set xr2 [expr {$rowend + 0.6}]
+foreach yrail [list [expr {$yn - 0.55}] [expr {$ytop + 0.55}]] dy {-0.5 0.5} tap {psd nsd} contact {psc nsc} {
+    set ytap [expr {$yrail + $dy}]
+    rect m1 $xr1 [expr {$yrail - 0.25}] $xr2 [expr {$yrail + 0.25}]
+    rect li $xr1 [expr {min($yrail, $ytap) - 0.085}] $xr2 [expr {max($yrail, $ytap) + 0.085}]
+    rect mcon [expr {$xr1 + 0.3}] [expr {$yrail - 0.085}] [expr {$xr2 - 0.3}] [expr {$yrail + 0.085}]
+    rect $contact [expr {$xr1 + 0.3}] [expr {$ytap - 0.085}] [expr {$xr2 - 0.3}] [expr {$ytap + 0.085}]
+    rect $tap $xr1 [expr {$ytap - 0.085}] $xr2 [expr {$ytap + 0.085}]
+}
+rect nwell [expr {$xr1 - 0.5}] [expr {$ytop - $wmax - 1.0}] [expr {$xr2 + 0.5}] [expr {$ytop + 1.5}]
+foreach net {vss vdd} x [list $xvss $xvdd] yrail [list [expr {$yn - 0.55}] [expr {$ytop + 0.55}]] {
+    via1 $x $yrail
+    rect m2 [expr {$x - 0.13}] $yrail [expr {$x + 0.13}] $track($net)
+    via2 $x $track($net)
+}
+
+# Place the delay resistor and capacitor right of the row
+set yrc [expr {$ych + 0.8 * [llength $ends] + 3.0}]
+set len 64
+set hl [expr {$len / 2.0 + 1.0}]
+set yc [expr {$yrc + $hl + 1.2}]
+place sky130_fd_pr__res_high_po_0p35 XRD $xrc $yc -0.175 [expr {-$hl - 1.08}] l $len guard 0
+via1 $xrc [expr {$yc - $hl}]
+rect m2 [expr {$xrc - 0.13}] $track(clkb) [expr {$xrc + 0.13}] [expr {$yc - $hl}]
+via2 $xrc $track(clkb)
+via1 $xrc [expr {$yc + $hl}]
+rect m2 [expr {$xrc - 0.13}] [expr {$yc + $hl - 0.13}] [expr {$xrc + 1.63}] [expr {$yc + $hl + 0.13}]
+rect m2 [expr {$xrc + 1.37}] $track(ckrc) [expr {$xrc + 1.63}] [expr {$yc + $hl + 0.13}]
+via2 [expr {$xrc + 1.5}] $track(ckrc)
+set yc [expr {$yrc + $hw + 4.0}]
+place sky130_fd_pr__cap_mim_m3_1 XCD $xc $yc [expr {-$hw - 0.93}] [expr {-$hw - 0.2}] w 18 l 18
+rect m4 [expr {$xc - $hw - 3.4}] [expr {$yc - 0.5}] [expr {$xc - $hw}] [expr {$yc + 0.5}]
+set xv [expr {$xc - $hw - 3.0}]
+stack $xv $yc
+rect m2 [expr {$xv - 0.13}] $track(ckrc) [expr {$xv + 0.13}] $yc
+via2 $xv $track(ckrc)
+rect m3 [expr {$xc - 1}] [expr {$yc - $hw - 1.6}] [expr {$xc + 1}] [expr {$yc - $hw}]
+via2 $xc [expr {$yc - $hw - 1.2}]
+rect m2 [expr {$xc - 0.13}] $track(vss) [expr {$xc + 0.13}] [expr {$yc - $hw - 1.2}]
+via2 $xc $track(vss)
+
+# R_S end dummies to vss, so that no net of the core floats
+foreach s {0 21} { via2 $xseg($s) $track(vss) }
 
 # Dummy ring to vss
-set xd 97.0
 via2 $xd [expr {9 * $ypitch}]
 rect m2 [expr {$xd - 0.3}] [expr {9 * $ypitch}] [expr {$xd + 0.3}] $track(vss)
 via2 $xd $track(vss)
-lappend tspan(vss) $xd
 
 # Phase feeds down the axis to the switch gates
-foreach net {phi1 phi2 phi3 phi4} dx {-0.5 0.5 -1.5 1.5} {
-    set xf [expr {$xmid + $dx}]
-    via3 $xf $track($net)
-    rect m4 [expr {$xf - 0.2}] $phase($net) [expr {$xf + 0.2}] $track($net)
-    stack $xf $phase($net)
-    lappend tspan($net) $xf
-    lappend pspan($net) $xf
+foreach net {phi1 phi2 phi3 phi4} {
+    via3 $xf($net) $track($net)
+    rect m4 [expr {$xf($net) - 0.2}] $phase($net) [expr {$xf($net) + 0.2}] $track($net)
+    stack $xf($net) $phase($net)
+    lappend pspan($net) $xf($net)
     set lo [tcl::mathfunc::min {*}$pspan($net)]
     set hi [tcl::mathfunc::max {*}$pspan($net)]
     rect m2 [expr {$lo - 0.2}] [expr {$phase($net) - 0.15}] [expr {$hi + 0.2}] [expr {$phase($net) + 0.15}]
 }
 
 # Channel tracks with their names
-foreach net $nets {
+foreach net [lsort [array names tspan]] {
     set lo [tcl::mathfunc::min {*}$tspan($net)]
     set hi [tcl::mathfunc::max {*}$tspan($net)]
-    if {[lsearch $ports $net] >= 0} { set lo [expr {min($lo, 88.0)}] }
     rect m3 [expr {$lo - 0.25}] [expr {$track($net) - 0.2}] [expr {$hi + 0.25}] [expr {$track($net) + 0.2}]
-    tag $net m3 [expr {$lo + 0.1}] $track($net) [expr {[lsearch $ports $net] >= 0}]
+    tag $net m3 [expr {$lo + 0.1}] $track($net) [expr {$net in $ports}]
 }
 puts "npath: wiring done"
 

@@ -141,45 +141,38 @@ hand-over rings to 150 uV at the input 60 us after done and stays below 0.6 uV f
 ## Drawn core
 
 The four-path core `npath` is drawn in Magic by `layout/npath.tcl` with the kit's device
-generators and standard cells, and `make layout` writes `build/layout/npath.gds`. C_A and C_B form
-a 10 by 10 array of 25 by 25 um MIM units. The inner 8 by 8 units are assigned by row in the order
-A B B A A B B A, so both banks share one centroid, and a ring of 36 dummy units tied to vss gives
-every active unit the same neighbours. The eight path switches sit in one row above the array, with
-the ap switches mirrored by the an switches and each phase line fed down the axis. Each side of R_S
-is ten res_high_po segments of 25 kOhm, and the two sides are interleaved in one row of 22
-segments with a dummy at each end. The phase generator is one row of sky130_fd_sc_hd cells wired
-through a track channel, with its two RC delays beside it. Its flip-flops are reset while run is
-low, so phi1 is always the first phase, and a second RC places the chopper clock edges in the
-middle of the non-overlap gaps.
+generators, and `make layout` writes `build/layout/npath.gds`. C_A and C_B form a 10 by 10 array
+of 25 by 25 um MIM units. The inner 8 by 8 units are assigned by row in the order A B B A A B B A,
+so both banks share one centroid, and a ring of 36 dummy units tied to vss gives every active unit
+the same neighbours. The eight path switches sit in one row above the array, with the ap switches
+mirrored by the an switches and each phase line fed down the axis. Each side of R_S is ten
+res_high_po segments of 25 kOhm, and the two sides are interleaved in one row of 22 segments with
+a dummy at each end, tied to vss. The phase generator is the transistor circuit of
+`xschem/npath.sch`. Its 100 transistors stand in one NMOS row and one PMOS row on either side of a
+channel of 17 metal 3 tracks, one gate column each, and the delay resistor and capacitor sit at
+the end of the row.
 
 | Item | Value |
 |---|---|
-| Area | 132,715 um2 (about 300 by 450 um) |
-| Transistors | 138 (8 path switches, 130 in 15 standard cells) |
-| MIM units | 64 active and 36 dummy, plus 2 delay capacitors |
+| Area | 126,667 um2 (about 290 by 440 um) |
+| Transistors | 108 (8 path switches, 100 in the phase generator) |
+| MIM units | 64 active and 36 dummy, plus the delay capacitor |
 | R_S segments | 20 active and 2 dummy |
-| Extracted wiring capacitance | 5.2 pF |
+| Extracted wiring capacitance | 5.38 pF |
 
 ![Layout of npath](doc/npath_layout.png)
 
-The drawn core is not part of the amplifier yet. With its standard-cell phase generator in the
-whole amplifier, a counter flip-flop flips within one time step as the blanking RC crosses its
-inverter threshold, the counter skips phases, and eight offset samples at tt_1v80_27c read up to
-95 uV (three recorded attempts, schematic and extracted, in doc/design_notes.rst under Amplifier
-offset with the drawn core). Those runs also cost 1.4 to 1.5 times the CPU of the transistor
-generator. So `xschem/npath.sch`, the cell that the amplifier uses, keeps the transistor phase
-generator, and the layout is checked against `xschem/npath_drawn.sch`, the same core with the
-standard-cell generator, which `make extract` netlists under the cell name npath.
-`signoff/npath.toml` runs in CI beside the amplifier's sign-off. The figures below come from the
-core's own run. A drawn copy of the transistor generator is the way left; `signoff/pending` lists
-layout_npath, extracted_rejection and fault_layout.
+`make png` writes the picture above from the GDS with `scripts/layout_png.py`.
 
-`make extract` runs `signoff run signoff/npath.toml`: DRC (the kit's KLayout deck and Magic's full
-rules), netgen LVS, capacitance extraction and the filter bench on the extracted core. The planted
-fault `tests/faults/rs_open_via.patch` removes one via of R_S and is caught by LVS. The filter
-bench loads the core with the chopper and bias cells, which stay schematic, so signoff counts the
-rejection row as judged on the schematic although the core in it is extracted. That row stands in
-`signoff/pending` for this reason.
+The amplifier's configuration gives npath its layout, so signoff extracts the core and every
+whole-circuit bench simulates the extracted netlist. The estimated wire loads of
+`spice/alpnull.spice` stay only on the nets between blocks. `make extract` runs
+`signoff run signoff/npath.toml`: DRC (the kit's KLayout deck and Magic's full rules), netgen LVS
+against the amplifier's own `npath` schematic, capacitance extraction and the filter bench on the
+extracted core. The planted fault `tests/faults/rs_open_via.patch` removes one via of R_S and is
+caught by LVS. The filter bench loads the core with the chopper and bias cells, which stay
+schematic, so signoff counts the rejection row as judged on the schematic although the core in it
+is extracted. That row stands in `signoff/pending` for this reason.
 
 ## Input impedance
 
@@ -202,6 +195,7 @@ that everything that failed is listed in `signoff/pending`.
 | `make check` | Runs the tcltest tests and the controller testbench, draws the core, then `signoff run signoff/alpnull.toml` on every bench at every corner and, beside it, `signoff run signoff/npath.toml` on the drawn core. This is the test command of CI. |
 | `make layout` | Draws npath in Magic from `layout/npath.tcl` into `build/layout/npath.gds`. |
 | `make extract` | Runs `signoff run signoff/npath.toml` on the drawn core. |
+| `make png` | Writes `doc/npath_layout.png` from the drawn core's GDS. |
 | `make corners CORNER=ss_1v62_0c` | Runs the amp bench at one corner. |
 | `make mc` | Runs 30 fixed-seed mismatch samples of the offset and cal benches at typical and writes them to `runs/mc_tt_1v80_27c.txt`, failures too. |
 | `make offset CORNER=...` | Runs the offset bench at one corner without mismatch and writes `runs/offset_CORNER.txt`. |
@@ -221,8 +215,7 @@ controller for ngspice's `d_cosim`.
 | `inputnet` | xschem leaf | Cin (101 units of 10 x 10 um MIM), Cfb (1 unit), PMOS pseudo-resistors, reset switches, input short |
 | `ota` | xschem leaf | folded cascode with an NMOS input pair of 400 um2 per device and continuous-time CMFB to vrep |
 | `trimdac` | xschem leaf | 6-bit binary-weighted current steering into the OTA folding nodes, half-step source |
-| `npath` | xschem leaf | R_S of 250 kOhm per side, two 40 pF floating MIM capacitors, eight switches and the phase generator with one RC non-overlap |
-| `npath_drawn` | xschem leaf | the drawn core's schematic: npath with a phase generator of sky130_fd_sc_hd cells, for LVS of `layout/npath.tcl`; not in the amplifier |
+| `npath` | xschem leaf, drawn | R_S of 250 kOhm per side, two 40 pF floating MIM capacitors, eight switches and the phase generator with one RC non-overlap |
 | `stage2` | xschem leaf | NMOS common-source Miller stage with 30 pF per side, 5 pF across the outputs, CMFB to vocm, gate clamps, output short in calibration |
 | `comparator` | xschem leaf | StrongARM with SR latch |
 | `bias` | xschem leaf | bias current sinks, vcm, vrep and vocm |
