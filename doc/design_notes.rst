@@ -72,7 +72,8 @@ Amplifier offset with the drawn core
    schematic is gone. Every whole-circuit bench now simulates the extracted core. Four offset
    samples at tt_1v80_27c with the extracted core, drawn with the earlier gap RC, read -0.53 to
    1.48 uV and ripple up to 0.20 mVpp, against -0.30 to 1.17 uV for the same samples on the
-   schematic in run D.
+   schematic in run D. With the present generator run E read -2.22 to 1.73 uV over the 24 offset
+   runs.
 
 Device bypass broke the operating point
    ngspice's bypass option cut the transient time by about a quarter, but with it the operating
@@ -151,10 +152,12 @@ CI four times slower on the same benches
    The clean-clone CI run of 1130e4b took 4,447 s and 583 CPU minutes on this machine, and the
    landed CI of 1de6246 took 4,506 s on CI's machine, against 1,267 s for ee5e403, whose
    amplifier benches, circuits and limits are the same (the later commits changed only the filter
-   bench's trtol and the drawn core's own check). The cal bench run of tt_1v80_27c sample 1 takes
-   the same 15,574 time points in each, and it took 71 s alone, 100 to 138 s with seven copies
-   beside it and 150 s in CI, against 37 to 52 s a run in run C. A whole-circuit point costs about
-   4 ms alone and 14 ms in CI, so the machine, not the circuits, set the cost of that run.
+   bench's trtol and the drawn core's own check). The cal deck of run D at tt_1v80_27c sample 1
+   (15,574 time points) took 150 s there, 71 s alone and 100 to 138 s with seven copies beside it,
+   and the cal runs of run C, an earlier session on this machine, took 37 to 52 s. A
+   whole-circuit point costs about 4 ms alone and 14 ms in CI, so the machine's speed, not the
+   circuits, made run D slow. Run E, with the extracted core in every whole-circuit bench, took
+   5,709 s and 736 CPU minutes here.
 
 Looser time-step control moved the offset
    ngspice lowers trtol from 7 to 1 in every deck that holds an XSPICE device, and set xtrtol=7
@@ -268,7 +271,10 @@ Filter gap at ss with low passives
    70 C, with rejection of 31.4 to 36.9 dB. Most of the spread of 1.74 to 1 that is left comes from
    the passives: res_high_po moves from 277 to 370 ohm/sq and the MIM capacitance by about 28 %
    between their corners. The offset bench without mismatch read 0.07 uV and 0.27 mVpp at
-   ss_1v62_0c and 0.00 uV and 0.40 mVpp at ff_1v98_70c with this generator on the schematic.
+   ss_1v62_0c and 0.00 uV and 0.40 mVpp at ff_1v98_70c with this generator on the schematic. The
+   wiring of the extracted core lengthens the gap to 35.1, 46.7 and 27.3 ns at the three corners
+   (run E) and to 26.7 to 45.1 ns at the crossings (make crossings), so ss_1v62_0c keeps 3.3 ns
+   to the 50 ns limit.
 
 Counter start without a reset
    The drawn phase generator first used flip-flops without a reset, and the filter bench's initial

@@ -20,34 +20,34 @@ with 1.8 V devices, and the top level is hand-written SPICE.
 
 ## Results
 
-Run D is `.ci/run` on a clean clone of commit 1130e4b on this machine: 4447 s of wall time and
-583 CPU minutes. Its two sign-offs ended SIGNOFF OPEN, with every miss in `signoff/pending`.
-The table below is generated from the values.csv that both `signoff run`s left. Each cell is the
-least and greatest value at a corner over all its values there: the eight mismatch samples of
-the offset, cal and ripple rows, the four inserted offsets of cal_insert, the two loops of cmfb. In
-the
-Netlist column, schematic means the leaf cells as transistors with estimated wire loads on the
-top-level nets; the only extracted netlist is the drawn four-path core of `signoff/npath.toml`
-(the last row, which signoff labels schematic because the chopper and bias cells in its bench are
-not drawn), which the amplifier does not use yet (Drawn core, below). The model and logic rows
-are not built and read "not run".
+Run E is `.ci/run` on a clean clone of commit c76cbe8 on this machine, with an empty HOME: 5709 s
+of wall time and 736 CPU minutes. Its two sign-offs ended SIGNOFF OPEN, with every miss in
+`signoff/pending`. The table below is generated from the values.csv that both `signoff run`s
+left. Each cell is the least and greatest value at a corner over all its values there: the eight
+mismatch samples of the offset, cal and ripple rows, the four inserted offsets of cal_insert, the
+two loops of cmfb. In the Netlist column, schematic means the leaf cells as transistors with
+estimated wire loads on the top-level nets, and "with npath extracted" marks the rows whose bench
+holds the four-path core, which every such bench simulates from its extracted layout (Drawn core,
+below). signoff itself names these rows schematic, because the other cells are not drawn. The
+last row is the drawn core's own run of `signoff/npath.toml`. The model and logic rows are not
+built and read "not run".
 
 | Row | Limit | Unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | Netlist |
 |---|---|---|---|---|---|---|
-| gain_typ | 39.7 to 40.3 | dB | 40.1 | not judged | not judged | schematic |
-| gain | 39.5 to 40.5 | dB | 40.1 | 40.14 | 39.99 | schematic |
-| amp_offset | -20 to 20 | uV | -0.7422 to 1.174 (8 values) | -3.647 to 1.53 (8 values) | -0.5788 to 1.029 (8 values) | schematic |
-| ota_residual | -0.8 to 0.8 | mV | -0.2324 to 0.3211 (8 values) | -0.2112 to 0.2811 (8 values) | -0.2645 to 0.3784 (8 values) | schematic |
-| rejection | at least 25 | dB | 35.85 | 36.35 | 33.13 | schematic |
-| noise | at most 60 | nV/rtHz | 43.78 | 40.49 | 49.72 | schematic |
-| cal_time | 0 to 2 | ms | 0.4963 | 0.4963 | 0.4963 | schematic |
-| supply | 0 to 80 | uA | 21.86 | not judged | not judged | schematic |
-| ripple | at most 5 (stretch) | mVpp | 0.0741 to 0.3844 (8 values) | 0.07475 to 0.9743 (8 values) | 0.07949 to 0.5007 (8 values) | schematic |
+| gain_typ | 39.7 to 40.3 | dB | 40.12 | not judged | not judged | schematic with npath extracted |
+| gain | 39.5 to 40.5 | dB | 40.12 | 40.17 | 40.08 | schematic with npath extracted |
+| amp_offset | -20 to 20 | uV | -1.862 to 1.25 (8 values) | -2.223 to 1.726 (8 values) | -1.809 to 0.8879 (8 values) | schematic with npath extracted |
+| ota_residual | -0.8 to 0.8 | mV | -0.2324 to 0.3211 (8 values) | -0.2112 to 0.2811 (8 values) | -0.2645 to 0.3784 (8 values) | schematic with npath extracted |
+| rejection | at least 25 | dB | 36.16 | 35.54 | 34.25 | schematic with npath extracted |
+| noise | at most 60 | nV/rtHz | 43.79 | 40.5 | 49.73 | schematic with npath extracted |
+| cal_time | 0 to 2 | ms | 0.4963 | 0.4963 | 0.4963 | schematic with npath extracted |
+| supply | 0 to 80 | uA | 22.06 | not judged | not judged | schematic with npath extracted |
+| ripple | at most 5 (stretch) | mVpp | 0.05739 to 0.4198 (8 values) | 0.06676 to 0.3689 (8 values) | 0.0567 to 0.4755 (8 values) | schematic with npath extracted |
 | cmrr | at least 90 (stretch) | dB | not run | not run | not run | none |
-| ota_pretrim | -16 to 16 (stretch) | mV | -0.4038 to 0.2447 (8 values) | -0.3898 to 0.2402 (8 values) | -0.4155 to 0.248 (8 values) | schematic |
-| overshoot | 0 to 15 | % | 7.891 | 10.39 | 5.847 | schematic |
+| ota_pretrim | -16 to 16 (stretch) | mV | -0.4038 to 0.2447 (8 values) | -0.3898 to 0.2402 (8 values) | -0.4155 to 0.248 (8 values) | schematic with npath extracted |
+| overshoot | 0 to 15 | % | 8.559 | 11.35 | 5.4 | schematic with npath extracted |
 | cmfb_margin | at least 45 | deg | 85.28 to 85.76 (2 values) | 84.83 to 86.23 (2 values) | 84.35 to 86.14 (2 values) | schematic |
-| startup | 0 to 200 | us | 37.5 | 43.75 | 31.25 | schematic |
+| startup | 0 to 200 | us | 37.5 | 43.75 | 31.25 | schematic with npath extracted |
 | model_gain | -0.2 to 0.2 | dB | not run | not run | not run | none |
 | rtl_bench | 0 to 0 |  | not run | not judged | not judged | none |
 | rtl_reset | 0 to 0 |  | not run | not judged | not judged | none |
@@ -56,31 +56,29 @@ are not built and read "not run".
 | hold_slow | at least 0 | ns | not run | not judged | not judged | none |
 | setup_fast | at least 0 | ns | not run | not judged | not judged | none |
 | hold_fast | at least 0 | ns | not run | not judged | not judged | none |
-| handover_offset | -20 to 20 | uV | -3.108 | 7.667 | -12.08 | schematic |
-| cal_inserted_residual | -0.8 to 0.8 | mV | -0.2431 to 0.105 (4 values) | -0.2633 to 0.2633 (4 values) | -0.3472 to 0.03541 (4 values) | schematic |
-| cal_inserted_pretrim | -1 to 1 | mV | -0.04835 to 0.0521 (4 values) | -0.04465 to 0.05275 (4 values) | -0.09602 to 0.09832 (4 values) | schematic |
-| step_gain | 95 to 105 | V/V | 97.57 | 97.1 | 96.88 | schematic |
-| startup_ota_cm | -20 to 20 | mV | 3.846 | 4.154 | 4.216 | schematic |
-| startup_out_cm | -20 to 20 | mV | 13.09 | 10.52 | 15.23 | schematic |
-| startup_vcm | 0.85 to 1.15 | V | 1.005 | 1.079 | 0.9137 | schematic |
-| startup_gates | -5 to 5 | mV | -2e-06 | -7.999e-06 | 9.997e-08 | schematic |
+| handover_offset | -20 to 20 | uV | -3.912 | 9.497 | -15.55 | schematic with npath extracted |
+| cal_inserted_residual | -0.8 to 0.8 | mV | -0.2431 to 0.105 (4 values) | -0.2633 to 0.2633 (4 values) | -0.3472 to 0.03541 (4 values) | schematic with npath extracted |
+| cal_inserted_pretrim | -1 to 1 | mV | -0.04835 to 0.05211 (4 values) | -0.04465 to 0.05275 (4 values) | -0.09601 to 0.09831 (4 values) | schematic with npath extracted |
+| step_gain | 95 to 105 | V/V | 97.56 | 97.1 | 97.98 | schematic with npath extracted |
+| startup_ota_cm | -20 to 20 | mV | 3.846 | 4.154 | 4.209 | schematic with npath extracted |
+| startup_out_cm | -20 to 20 | mV | 13.09 | 10.52 | 15.23 | schematic with npath extracted |
+| startup_vcm | 0.85 to 1.15 | V | 1.005 | 1.079 | 0.9137 | schematic with npath extracted |
+| startup_gates | -5 to 5 | mV | -2.001e-06 | -7.996e-06 | 9.965e-08 | schematic with npath extracted |
 | cmfb_dc_gain | at least 20 | dB | 39.36 to 61.9 (2 values) | 38.95 to 62.74 (2 values) | 39.44 to 57.37 (2 values) | schematic |
-| dac_span | at least 16 | mV | 19.73 | 18.06 | 22.25 | schematic |
-| filter_gap | 20 to 50 | ns | 28.2 | 29.6 | 29 | schematic |
-| chop_margin | at least 0 | ns | 0.2 | 0.3 | 0.1 | schematic |
+| dac_span | at least 16 | mV | 19.73 | 18.06 | 22.25 | schematic with npath extracted |
+| filter_gap | 20 to 50 | ns | 35.1 | 46.7 | 27.3 | schematic with npath extracted |
+| chop_margin | at least 0 | ns | 0.7 | 1.4 | 0.5 | schematic with npath extracted |
 | chopper_ron_in | at most 2000 | ohm | 452.3 | 676.4 | 372.3 | schematic |
 | chopper_ron_fb | at most 2000 | ohm | 589.8 | 1643 | 411.3 | schematic |
 | chopper_ron_out | at most 2000 | ohm | 585.7 | 1591 | 410.5 | schematic |
 | chopper_ron_in_low | at most 2000 | ohm | 378.7 | 482.2 | 334.4 | schematic |
 | chopper_ron_in_high | at most 2000 | ohm | 594.1 | 1330 | 431.5 | schematic |
-| rejection | at least 25 | dB | 36.28 | 35.76 | 34.26 | schematic |
+| rejection | at least 25 | dB | 36.16 | 35.54 | 34.25 | schematic with npath extracted |
 
-Generated by scripts/results_table.py from the values.csv of Run D.
+Generated by scripts/results_table.py from the values.csv of Run E.
 
 The cal_insert bench puts a known offset in series with the OTA inputs during calibration, so
-that the trim must move far from its reset code. The codes below come from run C, `signoff sim` of
-the cal_insert bench at the three corners without mismatch, made before the last Cin and chopper
-changes; run D's residuals and offsets before trim are in the table above. The
+that the trim must move far from its reset code. The residuals and codes below are run E's. The
 residual must stay within 0.8 mV, and the offset read before trim less the inserted one within
 1 mV, which shows that the insert reached the OTA with its sign.
 
@@ -97,8 +95,8 @@ Records kept outside CI, each in `runs/` with its exit status:
 
 | Record | Circuit | Result |
 |---|---|---|
-| `make mc` (runs/mc_tt_1v80_27c.txt) | commit 1130e4b, schematic | 30 samples at tt_1v80_27c: amp_offset -1.03 to 2.17 uV, ripple 0.019 to 0.42 mVpp, ota_residual -0.271 to 0.321 mV, offset before trim -0.888 to 0.561 mV, codes 30 to 32 |
-| `make crossings` (runs/crossings.txt) | commit 1130e4b, schematic | every block bench at five range crossings; filter_gap misses at ss_1v62_0c with passives low (17.9 ns), the comparator block bench fails at four crossings |
+| `make mc` (runs/mc_tt_1v80_27c.txt) | commit 1130e4b, schematic, before the drawn core and the present gap RC; not rerun | 30 samples at tt_1v80_27c: amp_offset -1.03 to 2.17 uV, ripple 0.019 to 0.42 mVpp, ota_residual -0.271 to 0.321 mV, offset before trim -0.888 to 0.561 mV, codes 30 to 32 |
+| `make crossings` (runs/crossings.txt) | commit c76cbe8, extracted core | every block bench at five range crossings; filter_gap 26.7 to 45.1 ns, rejection 32.0 to 37.7 dB; the comparator block bench fails at four crossings |
 | `make cmstep` (runs/cmstep.txt) | transistor phase generator, made in the earlier work on this issue, not rerun | gain 40.06 to 40.16 dB at 0.6 V and at 0.3 V common mode at the three corners |
 | `make inject` (runs/inject_tt_1v80_27c.txt) | an earlier circuit, not rerun | 19.3 uV read back from a known 20 uV input at tt_1v80_27c |
 
@@ -109,29 +107,31 @@ lists each with its reason.
 
 Each bench log (`run.log` of each run) ends with ngspice's `rusage all`, which gives the time
 points and the CPU time of the analysis, and `.ci/run` prints its wall time and its CPU time (user
-plus system of itself and its children). The CPU times below are run D's (Results), with eight to nine ngspice runs at a
-time on the eight cores, from the "Total analysis time" of each run log.
+plus system of itself and its children). The figures below are run E's (Results), with eight to
+nine ngspice runs at a time on the eight cores, from the "Accepted timepoints" and "Total analysis
+time" of each run log.
 
-| Bench | Runs in CI | CPU per run (s) | CPU in CI (min) |
-|---|---|---|---|
-| amp | 3 | 2391 to 2444 | 120.4 |
-| cal | 24 | 130 to 188 | 65.6 |
-| cal_insert | 12 | 130 to 212 | 30.7 |
-| dacspan | 3 | 10 to 15 | 0.6 |
-| filter | 3 | 118 to 121 | 6.0 |
-| handover | 3 | 635 to 756 | 34.5 |
-| noise | 3 | 3 to 8 | 0.3 |
-| offset | 24 | 585 to 800 | 271.9 |
-| startup | 3 | 36 to 44 | 2.0 |
-| step | 3 | 940 to 951 | 47.3 |
+| Bench | Runs in CI | Time points per run | CPU per run (s) | CPU in CI (min) |
+|---|---|---|---|---|
+| amp | 3 | 187,378 | 3300 to 3361 | 166.7 |
+| cal | 24 | 13,092 | 127 to 202 | 64.0 |
+| cal_insert | 12 | 13,085 | 121 to 189 | 32.0 |
+| dacspan | 3 | DC sweep | 13 to 20 | 0.9 |
+| filter | 3 | | 210 to 248 | 11.5 |
+| handover | 3 | 53,322 | 826 to 845 | 41.8 |
+| noise | 3 | AC and noise | 3 to 5 | 0.2 |
+| offset | 24 | 53,334 | 806 to 1019 | 352.1 |
+| startup | 3 | | 38 to 48 | 2.1 |
+| step | 3 | 77,131 | 1221 to 1251 | 62.0 |
 
-Run D took 4447 s of wall time and 583 CPU minutes, far outside CI's budget of 30 minutes and
-200 CPU minutes. Per run the benches cost three to four times what they cost in the earlier runs
-on this machine: the cal bench, unchanged since run C, took 130 to 188 s against 37 to 52 s in run
-C, and the amp bench 2,391 to 2,444 s for about 200,000 time points against 660 to 686 s before.
-The offset bench alone, 24 runs of 585 to 800 s, takes 272 CPU minutes. The cause of the slowdown
-(the machine or the circuits since run C) is not found, and the budget is not met on this machine;
-the landed CI run of the previous commit took 1,267 s on CI's machine.
+Run E took 5709 s of wall time and 736 CPU minutes, far outside CI's budget of 30 minutes and
+200 CPU minutes, so the budget is not met on this machine. The extracted core adds 11 to 17 % of
+time points to the whole-circuit benches against run D, the clean-clone CI run of 1130e4b
+(offset 47,927 to 53,334 a run), and its coupling capacitance makes each point dearer. The cal bench now starts its controller at 62.5 us
+instead of 200 us and has 16 % fewer points. The rest of the cost is the machine's: ee5e403,
+whose amplifier benches and circuits equal those of run D, landed in 1,267 s on CI's machine,
+while 1de6246 took 4,506 s there and run D 4,447 s here (doc/design_notes.rst, CI four times
+slower on the same benches).
 
 Run mode costs about 70 time points per microsecond at reltol 1e-4 and about 30 at 1e-3, against
 about 23 and 13 in calibrate mode, so the time a bench spends after done sets its cost. The offset
