@@ -18,15 +18,7 @@ proc rect {layer x1 y1 x2 y2} {
 proc cbox {x y w h} {
     box values [um [expr {$x - $w / 2.0}]] [um [expr {$y - $h / 2.0}]] [um [expr {$x + $w / 2.0}]] [um [expr {$y + $h / 2.0}]]
 }
-proc mcon {x y} { cbox $x $y 0.17 0.17; sky130::mcon_draw vert }
 proc via1 {x y} { cbox $x $y 0.26 0.26; sky130::via1_draw }
-proc via1v {x y} {
-    cbox $x $y 0.26 0.26
-    paint via1
-    cbox $x $y 0.26 0.36
-    paint m1
-    paint m2
-}
 proc via2 {x y} { cbox $x $y 0.28 0.28; sky130::via2_draw }
 proc via3 {x y} { cbox $x $y 0.32 0.32; sky130::via3_draw }
 proc stack {x y} {
