@@ -95,7 +95,7 @@ Records kept outside CI, each in `runs/` with its exit status:
 
 | Record | Circuit | Result |
 |---|---|---|
-| `make mc` (runs/mc_tt_1v80_27c.txt) | commit 1130e4b, schematic, before the drawn core and the present gap RC; not rerun | 30 samples at tt_1v80_27c: amp_offset -1.03 to 2.17 uV, ripple 0.019 to 0.42 mVpp, ota_residual -0.271 to 0.321 mV, offset before trim -0.888 to 0.561 mV, codes 30 to 32 |
+| `make mc` (runs/mc_tt_1v80_27c.txt) | commit c76cbe8, extracted core | 30 samples at tt_1v80_27c: amp_offset -1.86 to 2.23 uV, ripple 0.057 to 0.50 mVpp, ota_residual -0.271 to 0.321 mV, offset before trim -0.888 to 0.561 mV, codes 30 to 32 |
 | `make crossings` (runs/crossings.txt) | commit c76cbe8, extracted core | every block bench at five range crossings; filter_gap 26.7 to 45.1 ns, rejection 32.0 to 37.7 dB; the comparator block bench fails at four crossings |
 | `make cmstep` (runs/cmstep.txt) | transistor phase generator, made in the earlier work on this issue, not rerun | gain 40.06 to 40.16 dB at 0.6 V and at 0.3 V common mode at the three corners |
 | `make inject` (runs/inject_tt_1v80_27c.txt) | an earlier circuit, not rerun | 19.3 uV read back from a known 20 uV input at tt_1v80_27c |
