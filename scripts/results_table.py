@@ -21,29 +21,20 @@ import tomllib
 CORNERS = ["tt_1v80_27c", "ss_1v62_0c", "ff_1v98_70c"]
 
 
-def load_rows(config):
-    """Return the [[spec]] rows of a configuration and of every file it includes, in order."""
-    with open(config, "rb") as handle:
-        data = tomllib.load(handle)
-    rows = []
-    include = data.get("include")
-    for path in [include] if isinstance(include, str) else include or []:
-        rows += load_rows(path)
-    return rows + data.get("spec", [])
-
-
 def load_config(config):
-    """Return the merged [[bench]] and [[cell]] tables of a configuration and its includes."""
+    """Return the [[spec]] rows, [[bench]] tables and [[cell]] tables of a configuration and of
+    every file it includes, rows in order."""
     with open(config, "rb") as handle:
         data = tomllib.load(handle)
-    benches, cells = {}, []
+    rows, benches, cells = [], {}, []
     include = data.get("include")
     for path in [include] if isinstance(include, str) else include or []:
-        more_benches, more_cells = load_config(path)
+        more_rows, more_benches, more_cells = load_config(path)
+        rows += more_rows
         benches.update(more_benches)
         cells += more_cells
     benches.update({bench["name"]: bench for bench in data.get("bench", [])})
-    return benches, cells + data.get("cell", [])
+    return rows + data.get("spec", []), benches, cells + data.get("cell", [])
 
 
 def deck_cells(deck, seen=None):
@@ -66,12 +57,11 @@ def deck_cells(deck, seen=None):
     return names
 
 
-def drawn_cells(config, figure):
-    """Return the cells with a layout that the deck of a row's bench instantiates."""
-    benches, cells = load_config(config)
-    bench = benches.get(figure.split(".")[0], {})
+def drawn_cells(benches, cells):
+    """Return, for each bench with a deck, the cells with a layout that its deck instantiates."""
     drawn = {cell["name"] for cell in cells if cell.get("layout")}
-    return sorted(drawn & deck_cells(bench.get("deck", ""))) if "deck" in bench else []
+    return {name: sorted(drawn & deck_cells(bench["deck"]))
+            for name, bench in benches.items() if "deck" in bench}
 
 
 def limit_text(row):
@@ -109,7 +99,9 @@ def main(argv):
                 corner = line["where"].split()[0]
                 values.setdefault(line["row"], {}).setdefault(corner, []).append(
                     (float(line["value"]), line["netlist"]))
-        for row in load_rows(config):
+        rows, benches, cell_tables = load_config(config)
+        drawn_by_bench = drawn_cells(benches, cell_tables)
+        for row in rows:
             name = row["name"]
             cells, netlists = [], set()
             judged = row.get("corners")
@@ -129,7 +121,7 @@ def main(argv):
                     text += f" ({len(numbers)} values)"
                 cells.append(text)
             netlist = ", ".join(sorted(netlists)) or "none"
-            drawn = drawn_cells(config, row.get("figure", ""))
+            drawn = drawn_by_bench.get(row.get("figure", "").split(".")[0], [])
             if netlists == {"schematic"} and drawn:
                 netlist += f" with {', '.join(drawn)} extracted"
             print(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {' | '.join(cells)} | {netlist} |")
