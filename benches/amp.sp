@@ -11,8 +11,9 @@ rsrcn srcn inn 10k
 
 .control
 set num_threads=1
-save v(srcp) v(srcn) v(inp) v(inn) v(outp) v(outn) v(done) v(en_source) i(vdd)
-tran 200n 5.05m
+save v(srcp) v(srcn) v(inp) v(inn) v(outp) v(outn) v(done) v(en_source) i(vdd) v(xdut.xnpath.phi1) v(xdut.xnpath.phi2) v(xdut.xnpath.phi3) v(xdut.xnpath.phi4)
+set xtrtol=7
+tran 1u 4.95m
 let vsrc = v(srcp) - v(srcn)
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
@@ -20,7 +21,7 @@ let isup = -i(vdd)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata amp.dat vsrc vin vout v(done) v(en_source) isup
+wrdata amp.dat vsrc vin vout v(done) v(en_source) isup v(xdut.xnpath.phi1) v(xdut.xnpath.phi2) v(xdut.xnpath.phi3) v(xdut.xnpath.phi4)
 rusage all
 .endc
 .end

@@ -68,5 +68,6 @@ let vrep_v = v(vrep)
 let vocm_v = v(vocm)
 print ron_in_ohm ron_in_low_ohm ron_in_high_ohm ron_fb_ohm ron_out_ohm
 print vrep_v vocm_v
+rusage all
 .endc
 .end

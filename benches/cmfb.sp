@@ -293,5 +293,6 @@ let cmfb_st2_ugf_hz = ugf_worst
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "cmfb_st2_ugf_hz = $&cmfb_st2_ugf_hz"
 echo "dc_gain_db = $&dc_min"
+rusage all
 .endc
 .end

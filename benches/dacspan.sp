@@ -25,6 +25,6 @@ meas tran offset_low avg vo from=80u to=100u
 meas tran offset_high avg vo from=180u to=200u
 let dac_span_mv = 1e3 * (offset_low - offset_high) / 2
 print dac_span_mv
-rusage
+rusage all
 .endc
 .end

@@ -126,6 +126,6 @@ let vrep_v = mean(v(vrep))
 print rejection_db gap_ns gapmax_ns chop_margin_ns
 print margin_cks_ns margin_cksb_ns margin_cko_ns margin_ckob_ns
 print hdc hac align_deg vrep_v
-rusage time
+rusage all
 .endc
 .end

@@ -1,5 +1,5 @@
 * Alpnull offset with a stage-2 offset through the hand-over
-.options num_threads=1 method=gear reltol=3e-4
+.options num_threads=1 method=gear
 .param ten=10u
 .include common/whole.spice
 
@@ -15,13 +15,14 @@ set num_threads=1
 * Shift one stage-2 input device by 5 mV, about 1 V at the outputs in calibrate mode without the short
 alter @m.xdut.xstage2.xmn1.msky130_fd_pr__nfet_01v8[delvto] = 5m
 
-save v(outp) v(outn) v(done) v(en_source)
-tran 200n 1.27m
+save v(outp) v(outn) v(done) v(en_source) v(xdut.xnpath.phi1) v(xdut.xnpath.phi2) v(xdut.xnpath.phi3) v(xdut.xnpath.phi4)
+set xtrtol=7
+tran 1u 1.17m
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata offset.dat vout v(done) v(en_source)
+wrdata offset.dat vout v(done) v(en_source) v(xdut.xnpath.phi1) v(xdut.xnpath.phi2) v(xdut.xnpath.phi3) v(xdut.xnpath.phi4)
 rusage all
 .endc
 .end

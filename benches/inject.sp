@@ -18,6 +18,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata inject.dat vout v(done) v(en_source)
-rusage
+rusage all
 .endc
 .end

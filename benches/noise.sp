@@ -26,6 +26,6 @@ setplot noise1
 let vn_40k_nv = 1e9 * inoise_spectrum
 print vn_40k_nv
 print all > noise_contributors.txt
-rusage
+rusage all
 .endc
 .end

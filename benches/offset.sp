@@ -1,5 +1,5 @@
 * Alpnull offset and ripple after calibration
-.options num_threads=1 method=gear reltol=3e-4
+.options num_threads=1 method=gear
 .param ten=10u
 .include common/whole.spice
 
@@ -9,16 +9,17 @@ vsrcn srcn 0 0.45
 rsrcp srcp inp 10k
 rsrcn srcn inn 10k
 
-* Stop ten chop periods after the window opens, 0.5 ms after done at 0.51 ms
+* Stop ten chop periods after the window opens, 0.5 ms after done at 0.41 ms
 .control
 set num_threads=1
-save v(outp) v(outn) v(done) v(en_source)
-tran 200n 1.27m
+save v(outp) v(outn) v(done) v(en_source) v(xdut.xnpath.phi1) v(xdut.xnpath.phi2) v(xdut.xnpath.phi3) v(xdut.xnpath.phi4)
+set xtrtol=7
+tran 1u 1.17m
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata offset.dat vout v(done) v(en_source)
+wrdata offset.dat vout v(done) v(en_source) v(xdut.xnpath.phi1) v(xdut.xnpath.phi2) v(xdut.xnpath.phi3) v(xdut.xnpath.phi4)
 rusage all
 .endc
 .end

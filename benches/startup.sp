@@ -19,6 +19,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata startup.dat v(xdut.vcm) v(xdut.vrep) v(xdut.vocm) ota_cm out_cm v(xdut.gp) v(xdut.gn)
-rusage
+rusage all
 .endc
 .end

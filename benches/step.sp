@@ -11,13 +11,14 @@ rsrcn srcn inn 10k
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(done) v(en_source)
-tran 200n 2.25m
+save v(outp) v(outn) v(done) v(en_source) v(xdut.xnpath.phi1) v(xdut.xnpath.phi2) v(xdut.xnpath.phi3) v(xdut.xnpath.phi4)
+set xtrtol=7
+tran 1u 2.25m
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata step.dat vout v(done) v(en_source)
+wrdata step.dat vout v(done) v(en_source) v(xdut.xnpath.phi1) v(xdut.xnpath.phi2) v(xdut.xnpath.phi3) v(xdut.xnpath.phi4)
 rusage all
 .endc
 .end

@@ -1,5 +1,6 @@
 // Offset calibration controller
-`timescale 1ns / 1ps
+// A precision of one tick per 100 ns lets ngspice step back inside a tick without a time reversal in d_cosim.
+`timescale 100ns / 100ns
 
 module cal_ctrl (
     input  logic       clk,
@@ -13,7 +14,8 @@ module cal_ctrl (
     output logic [5:0] trim
 );
 
-    localparam int WAIT_CYCLES = 32;
+    // Wait 100 us for the bias, about twice the start-up bench's worst settling time
+    localparam int WAIT_CYCLES = 16;
     localparam int BIT_CYCLES = 8;
     localparam int BIT_SHIFT = $clog2(BIT_CYCLES);
     localparam int LAST_CYCLE = WAIT_CYCLES + 6 * BIT_CYCLES - 1;

@@ -258,6 +258,48 @@ proc measure::worst_settle_time {times waveforms start tolerance} {
     return $worst
 }
 
+# Count the faults of a four-phase generator over [t0, t1]: rising edges out of turn, edges
+# spaced other than one clock period apart, and edges missing for the window's length
+proc measure::phase_errors {times phases level period t0 t1} {
+    if {[llength $phases] != 4} {
+        error "measure: four phase waveforms expected, got [llength $phases]"
+    }
+    if {$t1 - $t0 < 4 * $period} {
+        error "measure: window $t0 to $t1 is shorter than four clock periods"
+    }
+
+    # Gather the rising edges of every phase in time order
+    set edges {}
+    set phase 0
+    foreach values $phases {
+        foreach t [crossings $times $values $level rise] {
+            if {$t >= $t0 && $t <= $t1} {
+                lappend edges [list $t $phase]
+            }
+        }
+        incr phase
+    }
+    set edges [lsort -real -index 0 $edges]
+
+    # Count edges missing or extra for the window
+    set fewest [expr {int(floor(($t1 - $t0) / $period))}]
+    set count [llength $edges]
+    set errors [expr {max(0, $fewest - $count) + max(0, $count - $fewest - 1)}]
+
+    # Check the turn and spacing of each edge after the first
+    lassign [lindex $edges 0] previous_time previous_phase
+    foreach edge [lrange $edges 1 end] {
+        lassign $edge t phase
+        set spacing [expr {($t - $previous_time) / $period}]
+        if {$phase != ($previous_phase + 1) % 4 || $spacing < 0.5 || $spacing > 1.5} {
+            incr errors
+        }
+        set previous_time $t
+        set previous_phase $phase
+    }
+    return $errors
+}
+
 # Print a figure as name = value
 proc measure::report {name value} {
     puts [format "%s = %.6g" $name $value]

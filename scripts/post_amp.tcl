@@ -9,6 +9,7 @@ set done [dict get $record done]
 set supply [lindex [measure::column $table v(en_source)] end]
 set enable [lindex [measure::crossings $times [measure::column $table v(en_source)] [expr {$supply / 2}] rise] 0]
 measure::report cal_time_ms [expr {($done - $enable) * 1e3}]
+measure::report phase_errors [whole::phase_errors $record]
 
 # Measure two signal periods from 0.5 ms after done, at the pins and from the source
 set start [expr {$done + 0.5e-3}]

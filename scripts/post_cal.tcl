@@ -17,7 +17,7 @@ puts "post_cal: enable at [format %.1f [expr {$enable * 1e6}]] us, done at [form
 
 # Average the follower output before enable and after done.
 # The half step is on before enable, so code 100000 reads the offset at the true mid-scale.
-set pretrim [measure::mean $times $output [expr {$enable - 50e-6}] [expr {$enable - 10e-6}]]
+set pretrim [measure::mean $times $output [expr {$enable - 20e-6}] [expr {$enable - 10e-6}]]
 set residual [measure::mean $times $output [expr {$done + 40e-6}] [expr {$done + 80e-6}]]
 measure::report ota_pretrim_mv [expr {1e3 * $pretrim}]
 measure::report ota_residual_mv [expr {1e3 * $residual}]

@@ -12,3 +12,4 @@ puts "post_offset: window [format %.1f [expr {$start * 1e6}]] to [format %.1f [e
 
 measure::report amp_offset_uv [expr {1e6 * [measure::mean $times $output $start $stop] / $whole::gain}]
 measure::report ripple_mvpp [expr {1e3 * [measure::peak_to_peak $times $output $start $stop]}]
+measure::report phase_errors [whole::phase_errors $record]

@@ -24,3 +24,4 @@ puts "post_step: output [format %.4g $initial] V before and [format %.4g $final]
 # Report the gain as well, since an output stuck at a rail shows no overshoot
 measure::report overshoot_pct [measure::overshoot_pct $after $initial $final]
 measure::report step_gain [expr {($final - $initial) / $step_input}]
+measure::report phase_errors [whole::phase_errors $record]

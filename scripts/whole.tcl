@@ -4,6 +4,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval whole {
     variable chop_period 25e-6
+    variable clock_period 6.25e-6
     variable gain 101.0
 }
 
@@ -18,4 +19,18 @@ proc whole::load {file} {
         error "$file: calibration never finished"
     }
     return [dict create table $table times $times vout [measure::column $table vout] done $done]
+}
+
+# Count phase generator faults from two clock periods after done to the end of the record
+proc whole::phase_errors {record} {
+    variable clock_period
+    set table [dict get $record table]
+    set times [dict get $record times]
+    set phases {}
+    foreach phase {1 2 3 4} {
+        lappend phases [measure::column $table v(xdut.xnpath.phi$phase)]
+    }
+    set level [expr {[lindex [measure::column $table v(en_source)] end] / 2}]
+    set start [expr {[dict get $record done] + 2 * $clock_period}]
+    return [measure::phase_errors $times $phases $level $clock_period $start [lindex $times end]]
 }

@@ -1,5 +1,5 @@
 // Controller wrapper for ngspice d_cosim
-`timescale 1ns / 1ps
+`timescale 100ns / 100ns
 
 module cal_ctrl_cosim (
     input  logic [3:0] din,

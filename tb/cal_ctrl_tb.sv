@@ -50,7 +50,7 @@ module cal_ctrl_tb;
             @(posedge clk) #1;
             cycles++;
         end
-        check($sformatf("done after 80 cycles for %0.2f (took %0d)", offset, cycles), cycles == 80);
+        check($sformatf("done after 64 cycles for %0.2f (took %0d)", offset, cycles), cycles == 64);
         check($sformatf("code %0d for %0.2f", expected, offset), trim == 6'(expected));
         check("run after done", run && !cal);
         check($sformatf("six comparator strobes (saw %0d)", strobes), strobes == 6);

@@ -44,6 +44,19 @@ proc run_post {script directory} {
     return $figures
 }
 
+# Levels of an ideal four-phase generator at time t, one phase in each 6.25 us clock period
+proc phase_levels {t} {
+    set clock 6.25e-6
+    set active [expr {int($t / $clock) % 4}]
+    set fraction [expr {$t / $clock - floor($t / $clock)}]
+    set levels {}
+    foreach phase {0 1 2 3} {
+        lappend levels [expr {$phase == $active && $fraction >= 0.1 && $fraction < 0.9 ? 1.8 : 0.0}]
+    }
+    return $levels
+}
+set phase_names {v(xdut.xnpath.phi1) v(xdut.xnpath.phi2) v(xdut.xnpath.phi3) v(xdut.xnpath.phi4)}
+
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
@@ -70,38 +83,39 @@ proc step_record {t step first second} {
         }
     }
     set done [expr {$t > 510e-6 ? 1.8 : 0.0}]
-    return [list $t $output $done 1.8]
+    return [list $t $output $done 1.8 {*}[phase_levels $t]]
 }
 
 test step-known {10 % overshoot and a gain of 100 in either order of the peaks} -body {
     set results {}
     foreach {first second} {0.10 0.05 0.05 0.10} {
         set directory [fresh_directory]
-        write_record $directory step.dat {time vout v(done) v(en_source)} 1e-6 2.25e-3 \
+        write_record $directory step.dat [list time vout v(done) v(en_source) {*}$phase_names] 1e-6 2.25e-3 \
             "step_record \$t 0.2 $first $second"
         set figures [run_post post_step.tcl $directory]
-        lappend results [near [dict get $figures overshoot_pct] 10.0 0.3] [near [dict get $figures step_gain] 100.0 0.5]
+        lappend results [near [dict get $figures overshoot_pct] 10.0 0.3] [near [dict get $figures step_gain] 100.0 0.5] \
+            [dict get $figures phase_errors]
     }
     set results
-} -result {1 1 1 1}
+} -result {1 1 0 1 1 0}
 
 test step-sign {a falling output gives a negative gain and keeps its overshoot} -body {
     set directory [fresh_directory]
-    write_record $directory step.dat {time vout v(done) v(en_source)} 1e-6 2.25e-3 {step_record $t -0.2 0.10 0.0}
+    write_record $directory step.dat [list time vout v(done) v(en_source) {*}$phase_names] 1e-6 2.25e-3 {step_record $t -0.2 0.10 0.0}
     set figures [run_post post_step.tcl $directory]
     list [near [dict get $figures overshoot_pct] 10.0 0.3] [near [dict get $figures step_gain] -100.0 0.5]
 } -result {1 1}
 
 test step-rail {an output that slews to a rail shows no overshoot and a gain far from 100} -body {
     set directory [fresh_directory]
-    write_record $directory step.dat {time vout v(done) v(en_source)} 1e-6 2.25e-3 {step_record $t 0.89 0.0 0.0}
+    write_record $directory step.dat [list time vout v(done) v(en_source) {*}$phase_names] 1e-6 2.25e-3 {step_record $t 0.89 0.0 0.0}
     set figures [run_post post_step.tcl $directory]
     list [near [dict get $figures overshoot_pct] 0.0 1e-6] [near [dict get $figures step_gain] 445.0 2.0]
 } -result {1 1}
 
 test step-short {a record that ends before the settled window fails} -body {
     set directory [fresh_directory]
-    write_record $directory step.dat {time vout v(done) v(en_source)} 1e-6 2.0e-3 {step_record $t 0.2 0.1 0.0}
+    write_record $directory step.dat [list time vout v(done) v(en_source) {*}$phase_names] 1e-6 2.0e-3 {step_record $t 0.2 0.1 0.0}
     run_post post_step.tcl $directory
 } -returnCodes error -match glob -result {*ends before*}
 

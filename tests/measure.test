@@ -205,4 +205,60 @@ test settle-never {a node that is still moving fails} -body {
     measure::settle_time $times $values 0 1e-3
 } -returnCodes error -match glob -result {*never settled*}
 
+# Four phase waveforms with one pulse in each clock period, the phase of period n given by turn
+proc four_phase {period count turn} {
+    set times {}
+    set waveforms {{} {} {} {}}
+    set step [expr {$period / 20.0}]
+    for {set index 0} {$index <= 20 * $count} {incr index} {
+        set t [expr {$index * $step}]
+        set n [expr {$index / 20}]
+        set fraction [expr {($index % 20) / 20.0}]
+        set active [apply [list n $turn] $n]
+        lappend times $t
+        for {set phase 0} {$phase < 4} {incr phase} {
+            set high [expr {$phase == $active && $fraction >= 0.1 && $fraction < 0.9}]
+            lset waveforms $phase [concat [lindex $waveforms $phase] [expr {$high ? 1.8 : 0.0}]]
+        }
+    }
+    return [list $times $waveforms]
+}
+
+set clock 6.25e-6
+
+test phase-clean {phases in turn give no fault} -body {
+    lassign [four_phase $clock 40 {expr {$n % 4}}] times phases
+    measure::phase_errors $times $phases 0.9 $clock [expr {2 * $clock}] [expr {38 * $clock}]
+} -result 0
+
+test phase-skip {a skipped phase is one fault} -body {
+    lassign [four_phase $clock 40 {expr {$n < 10 ? $n % 4 : ($n + 1) % 4}}] times phases
+    measure::phase_errors $times $phases 0.9 $clock [expr {2 * $clock}] [expr {38 * $clock}]
+} -result 1
+
+test phase-missing {a missing pulse is a spacing fault and a missing edge} -body {
+    lassign [four_phase $clock 40 {expr {$n == 12 ? -1 : $n % 4}}] times phases
+    measure::phase_errors $times $phases 0.9 $clock [expr {2 * $clock}] [expr {38 * $clock}]
+} -result 2
+
+test phase-half-rate {a generator at half the clock rate fails every edge} -body {
+    lassign [four_phase $clock 40 {expr {$n % 2 ? -1 : ($n / 2) % 4}}] times phases
+    expr {[measure::phase_errors $times $phases 0.9 $clock [expr {2 * $clock}] [expr {38 * $clock}]] >= 18}
+} -result 1
+
+test phase-stopped {a stopped generator counts every edge as missing} -body {
+    lassign [four_phase $clock 40 {expr {-1}}] times phases
+    measure::phase_errors $times $phases 0.9 $clock [expr {2 * $clock}] [expr {38 * $clock}]
+} -result 36
+
+test phase-three {three waveforms fail} -body {
+    lassign [four_phase $clock 40 {expr {$n % 4}}] times phases
+    measure::phase_errors $times [lrange $phases 0 2] 0.9 $clock 0 [expr {38 * $clock}]
+} -returnCodes error -match glob -result {*four phase waveforms expected, got 3}
+
+test phase-short {a window under four clock periods fails} -body {
+    lassign [four_phase $clock 40 {expr {$n % 4}}] times phases
+    measure::phase_errors $times $phases 0.9 $clock 0 [expr {3 * $clock}]
+} -returnCodes error -match glob -result {*shorter than four clock periods}
+
 cleanupTests

@@ -32,6 +32,19 @@ proc run_post {script directory} {
     return $figures
 }
 
+# Levels of an ideal four-phase generator at time t, one phase in each 6.25 us clock period
+proc phase_levels {t} {
+    set clock 6.25e-6
+    set active [expr {int($t / $clock) % 4}]
+    set fraction [expr {$t / $clock - floor($t / $clock)}]
+    set levels {}
+    foreach phase {0 1 2 3} {
+        lappend levels [expr {$phase == $active && $fraction >= 0.1 && $fraction < 0.9 ? 1.8 : 0.0}]
+    }
+    return $levels
+}
+set phase_names {v(xdut.xnpath.phi1) v(xdut.xnpath.phi2) v(xdut.xnpath.phi3) v(xdut.xnpath.phi4)}
+
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
@@ -50,22 +63,22 @@ proc amp_record {t} {
     set output [expr {0.1 * sin(2 * $pi * 500 * $t) + 0.004 * sin(2 * $pi * 40e3 * $t)}]
     set done [expr {$t > 810e-6 ? 1.8 : 0.0}]
     set enable [expr {$t > 10e-6 ? 1.8 : 0.0}]
-    return [list $t $source $pins $output $done $enable 30e-6]
+    return [list $t $source $pins $output $done $enable 30e-6 {*}[phase_levels $t]]
 }
 
 test amp-figures {gain at the pins and from the source, calibration time and supply of a known record} -body {
     set directory [fresh_directory]
-    write_record $directory amp.dat {time vsrc vin vout v(done) v(en_source) isup} 1e-6 5.9e-3 {amp_record $t}
+    write_record $directory amp.dat [list time vsrc vin vout v(done) v(en_source) isup {*}$phase_names] 1e-6 5.9e-3 {amp_record $t}
     set figures [run_post post_amp.tcl $directory]
     list [near [dict get $figures gain_db] 46.021 0.01] [near [dict get $figures gain_source_db] 40.0 0.01] \
         [near [dict get $figures cal_time_ms] 0.8 0.002] [near [dict get $figures supply_ua] 30.0 0.01] \
         [near [dict get $figures tone_40k_mv] 4.0 0.01] [near [dict get $figures tone_160k_mv] 0.0 0.01] \
-        [near [dict get $figures ripple_signal_mvpp] 8.0 0.05]
-} -result {1 1 1 1 1 1 1}
+        [near [dict get $figures ripple_signal_mvpp] 8.0 0.05] [dict get $figures phase_errors]
+} -result {1 1 1 1 1 1 1 0}
 
 test amp-never-done {a record where done never rises fails} -body {
     set directory [fresh_directory]
-    write_record $directory amp.dat {time vsrc vin vout v(done) v(en_source) isup} 1e-6 2e-3 {list $t 0 0 0 0 1.8 0}
+    write_record $directory amp.dat [list time vsrc vin vout v(done) v(en_source) isup {*}$phase_names] 1e-6 2e-3 {list $t 0 0 0 0 1.8 0 0 0 0 0}
     run_post post_amp.tcl $directory
 } -returnCodes error -match glob -result {*calibration never finished*}
 
@@ -75,16 +88,24 @@ test amp-missing {a missing record fails} -body {
 
 test offset-known {2.02 mV at the output over ripple reads as 20 uV} -body {
     set directory [fresh_directory]
-    write_record $directory offset.dat {time vout v(done) v(en_source)} 1e-7 2.1e-3 \
-        {list $t [expr {2.02e-3 + 1e-3 * sin(2 * acos(-1) * 40e3 * $t)}] [expr {$t > 810e-6 ? 1.8 : 0}] 1.8}
+    write_record $directory offset.dat [list time vout v(done) v(en_source) {*}$phase_names] 1e-7 2.1e-3 \
+        {list $t [expr {2.02e-3 + 1e-3 * sin(2 * acos(-1) * 40e3 * $t)}] [expr {$t > 810e-6 ? 1.8 : 0}] 1.8 {*}[phase_levels $t]}
     set figures [run_post post_offset.tcl $directory]
-    list [near [dict get $figures amp_offset_uv] 20.0 0.01] [near [dict get $figures ripple_mvpp] 2.0 0.001]
-} -result {1 1}
+    list [near [dict get $figures amp_offset_uv] 20.0 0.01] [near [dict get $figures ripple_mvpp] 2.0 0.001] \
+        [dict get $figures phase_errors]
+} -result {1 1 0}
+
+test offset-stopped-phases {a phase generator that stops after done is counted} -body {
+    set directory [fresh_directory]
+    write_record $directory offset.dat [list time vout v(done) v(en_source) {*}$phase_names] 1e-7 2.1e-3 \
+        {list $t 2.02e-3 [expr {$t > 810e-6 ? 1.8 : 0}] 1.8 {*}[expr {$t < 1.5e-3 ? [phase_levels $t] : {0 0 0 0}}]}
+    expr {[dict get [run_post post_offset.tcl $directory] phase_errors] >= 95}
+} -result 1
 
 test offset-sign {a negative output offset stays negative} -body {
     set directory [fresh_directory]
-    write_record $directory offset.dat {time vout v(done) v(en_source)} 1e-7 2.1e-3 \
-        {list $t [expr {-2.02e-3 + 1e-3 * sin(2 * acos(-1) * 40e3 * $t)}] [expr {$t > 810e-6 ? 1.8 : 0}] 1.8}
+    write_record $directory offset.dat [list time vout v(done) v(en_source) {*}$phase_names] 1e-7 2.1e-3 \
+        {list $t [expr {-2.02e-3 + 1e-3 * sin(2 * acos(-1) * 40e3 * $t)}] [expr {$t > 810e-6 ? 1.8 : 0}] 1.8 {*}[phase_levels $t]}
     near [dict get [run_post post_offset.tcl $directory] amp_offset_uv] -20.0 0.01
 } -result 1
 
