@@ -86,7 +86,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout: build/layout/npath.gds
 
-build/layout/npath.gds: layout/npath.tcl
+build/layout/npath.gds: layout/npath.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	rm -f $(@D)/*.mag $(@D)/*.ext $@
 	cd $(@D) && $(MAGIC) $(CURDIR)/layout/npath.tcl . > magic.log 2>&1 || { tail -20 magic.log; exit 1; }

@@ -1,41 +1,7 @@
 # Four-path core layout
 
-set out [lindex $argv end]
-if {$out eq "" || [string match *.tcl $out]} { set out build/layout }
-puts "npath: building into $out"
-
-drc off
-snap internal
-load npath -silent
-cellname rename npath npath
-
-# Drawing helpers in microns
-proc um {v} { return [format %.3fum $v] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
-    paint $layer
-}
-proc cbox {x y w h} {
-    box values [um [expr {$x - $w / 2.0}]] [um [expr {$y - $h / 2.0}]] [um [expr {$x + $w / 2.0}]] [um [expr {$y + $h / 2.0}]]
-}
-proc via1 {x y} { cbox $x $y 0.26 0.26; sky130::via1_draw }
-proc via2 {x y} { cbox $x $y 0.28 0.28; sky130::via2_draw }
-proc via3 {x y} { cbox $x $y 0.32 0.32; sky130::via3_draw }
-proc stack {x y} {
-    cbox $x $y 0.6 0.6
-    paint m3
-    via3 $x $y
-    via2 $x $y
-}
-proc tag {name layer x y {port 0}} {
-    cbox $x $y 0.1 0.1
-    label $name c $layer
-    if {$port} { port make }
-}
-proc place {gen name x y bbx bby args} {
-    box values [um [expr {$x + $bbx}]] [um [expr {$y + $bby}]] [um [expr {$x + $bbx}]] [um [expr {$y + $bby}]]
-    magic::gencell sky130::$gen $name {*}$args
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+set out [begin npath]
 
 # Capacitor array: rows A B B A A B B A inside a ring of dummies
 set pitch 28.0
@@ -448,11 +414,4 @@ foreach net [lsort [array names tspan]] {
 puts "npath: wiring done"
 
 # Write the views
-select top cell
-expand
-file mkdir $out
-gds write $out/npath.gds
-cd $out
-writeall force
-puts "npath: wrote $out/npath.mag and $out/npath.gds"
-quit -noprompt
+finish npath $out $out
