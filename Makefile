@@ -81,10 +81,10 @@ crossings: netlists
 blocks: netlists
 	signoff sim benches/blocks.toml ota_block stage2_block comparator bias --corner $(CORNER)
 
-# Drawn four-path core
+# Drawn four-path core and chopper
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/npath.gds
+layout: build/layout/npath.gds build/layout/chopper.gds
 
 build/layout/npath.gds: layout/npath.tcl layout/draw.tcl
 	@mkdir -p $(@D)
@@ -93,14 +93,23 @@ build/layout/npath.gds: layout/npath.tcl layout/draw.tcl
 	@grep '^npath:' $(@D)/magic.log
 	@test -s $@ || { tail -5 $(@D)/magic.log; exit 1; }
 
+# Draw the chopper in a folder of its own, so that the npath rule's clean-up cannot reach its views
+build/layout/chopper.gds: layout/chopper.tcl layout/draw.tcl
+	@mkdir -p $(@D)/chopper
+	rm -f $(@D)/chopper/*.mag $(@D)/chopper/*.ext $@
+	cd $(@D)/chopper && $(MAGIC) $(CURDIR)/layout/chopper.tcl .. > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep '^chopper:' $(@D)/chopper/magic.log
+	@test -s $@ || { tail -5 $(@D)/chopper/magic.log; exit 1; }
+
 # Layout picture of the README, written by its generator
 PYTHON_EXE ?= python3
 
 png: build/layout/npath.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/npath_layout.png
 
-# DRC, LVS, extraction and the filter bench on the extracted core
+# DRC, LVS, extraction and the benches of the drawn cells
 extract: netlists layout
+	signoff run signoff/chopper.toml
 	signoff run signoff/npath.toml
 
 test: rtl build/rtl/cal_ctrl_tb.vvp
@@ -108,12 +117,13 @@ test: rtl build/rtl/cal_ctrl_tb.vvp
 	vvp -n build/rtl/cal_ctrl_tb.vvp | tee build/rtl/cal_ctrl_tb.log
 	@grep -q '^cal_ctrl: [0-9]* passed, 0 failed$$' build/rtl/cal_ctrl_tb.log
 
-# The drawn core's sign-off runs beside the amplifier's, its log printed after it
+# The chopper's short sign-off runs first, then the drawn core's beside the amplifier's, their logs printed after it
 check: test netlists layout
+	signoff run signoff/chopper.toml > build/chopper_check.log 2>&1; cell=$$?; \
 	signoff run signoff/npath.toml > build/npath_check.log 2>&1 & core_pid=$$!; \
 	signoff run $(CONFIG); models=$$?; \
-	wait $$core_pid; core=$$?; cat build/npath_check.log; \
-	echo "npath exit $$core, alpnull exit $$models"; exit $$((core || models))
+	wait $$core_pid; core=$$?; cat build/chopper_check.log build/npath_check.log; \
+	echo "chopper exit $$cell, npath exit $$core, alpnull exit $$models"; exit $$((cell || core || models))
 
 symbols:
 	for cell in $(CELLS); do awk -f /usr/local/share/xschem/make_sym.awk 150 $(CURDIR)/xschem/$$cell.sch; done

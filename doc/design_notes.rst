@@ -332,6 +332,12 @@ Reruns outside signoff that did not repeat
    run of the same sample: both far outside 20 uV. The filter diagnosis at ss_1v62_0c and 70 C ran
    with it.
 
+Metal 1 notches between the chopper's tap rings
+   The kit generator's guard ring with a bottom contact carries a metal 1 bar 0.23 um high, and
+   the bars of neighbouring switches stop 0.05 um apart. The first chopper build joined them with
+   a rail 0.03 um lower than the bars, which left notches between them (three m1.2 errors in the
+   KLayout deck, six met1.2 in Magic). The rail now covers the full height of the bars.
+
 Stage 2, comparator and bias
 ----------------------------
 
