@@ -15,15 +15,12 @@ vcal cal 0 0
 vclk clks 0 pulse(0 {vdd} 1u 2n 2n 3.123u 6.25u)
 rclk clks clk 200
 
-* Bias cell from the bench's 1 uA, sinks into resistor loads
-iref vdd ibias 1u
-xbias vdd vss ibias ib_ota ib_dac ib_st2 vcm vrep vocm bias
-rota vdd ib_ota 300k
-rdac vdd ib_dac 300k
-rst2 vdd ib_st2 300k
-
-* Centre both cases on vrep, where the OTA output and the stage-2 gates sit
-eref ref 0 vrep 0 1
+* Centre both cases on a reference above every vrep of the bias cell (0.553 to 0.624 V)
+* The resistor is the bias cell's output resistance at vrep, taken with a test current into vrep
+* in benches/bias_rout.sp (sinks into PMOS diodes, 2 pF on vrep). It read 53.2, 52.0 and 56.1 kOhm
+* at 1 Hz at tt_1v80_27c, ss_1v62_0c and ff_1v98_70c, and the largest is used.
+vref refs 0 0.65
+rref refs ref 56k
 
 * DC case, 10 mV differential through 1 kOhm per side
 vdp sdp ref 5m
@@ -56,7 +53,7 @@ rc4 co2 0 10k
 
 .control
 set num_threads=1
-save v(vdd) v(vrep) v(dap) v(dan) v(aap) v(aan) v(xac.phi1) v(xac.phi2) v(xac.phi3) v(xac.phi4) v(cks) v(cksb) v(cko) v(ckob)
+save v(vdd) v(ref) v(dap) v(dan) v(aap) v(aan) v(xac.phi1) v(xac.phi2) v(xac.phi3) v(xac.phi4) v(cks) v(cksb) v(cko) v(ckob)
 
 * Run nine signal periods and measure the last two
 tran 0.1u 226u
@@ -122,10 +119,10 @@ let chop_margin_ns = vecmin(margins)
 let align = 360 * r1 / 25u + 75.6
 let align_deg = align - 360 * floor(align / 360 + 0.5)
 
-let vrep_v = mean(v(vrep))
+let ref_v = mean(v(ref))
 print rejection_db gap_ns gapmax_ns chop_margin_ns
 print margin_cks_ns margin_cksb_ns margin_cko_ns margin_ckob_ns
-print hdc hac align_deg vrep_v
+print hdc hac align_deg ref_v
 rusage time
 .endc
 .end

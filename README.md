@@ -164,15 +164,55 @@ the end of the row.
 
 `make png` writes the picture above from the GDS with `scripts/layout_png.py`.
 
-The amplifier's configuration gives npath its layout, so signoff extracts the core and every
-whole-circuit bench simulates the extracted netlist. The estimated wire loads of
+The amplifier's configuration gives npath and the chopper their layouts, so signoff extracts both
+and every whole-circuit bench simulates the extracted netlists. The estimated wire loads of
 `spice/alpnull.spice` stay only on the nets between blocks. `make extract` runs
-`signoff run signoff/npath.toml`: DRC (the kit's KLayout deck and Magic's full rules), netgen LVS
-against the amplifier's own `npath` schematic, capacitance extraction and the filter bench on the
-extracted core. The planted fault `tests/faults/rs_open_via.patch` removes one via of R_S and is
-caught by LVS. The filter bench loads the core with the chopper and bias cells, which stay
-schematic, so signoff counts the rejection row as judged on the schematic although the core in it
-is extracted. That row stands in `signoff/pending` for this reason.
+`signoff run signoff/chopper.toml` and then `signoff run signoff/npath.toml`: DRC (the kit's
+KLayout deck and Magic's full rules), netgen LVS against the amplifier's own schematics,
+capacitance extraction and the benches on the extracted cells. The planted fault
+`tests/faults/rs_open_via.patch` removes one via of R_S and is caught by LVS.
+
+The filter bench holds only drawn cells, so signoff judges the rejection row on the extracted
+netlists. Its reference comes from a 0.65 V source, above every vrep of the bias cell (0.553 to
+0.624 V over the corners and crossings), through 56 kOhm, the largest output resistance of the
+bias cell at vrep over the three corners (`benches/bias_rout.sp`, a test current into vrep with
+the sinks into PMOS diodes and 2 pF on vrep). The drawn chopper loads each of the core's clock
+outputs. The row read 36.08, 35.13 and 34.22 dB at tt_1v80_27c, ss_1v62_0c and ff_1v98_70c.
+
+### Chopper
+
+The chopper is drawn by `layout/chopper.tcl`, and `make layout` writes `build/layout/chopper.gds`
+beside the core. Its four switches (3/0.15 um) stand in one row, the ck pair M1 and M2 left of the
+cell's axis and the ckb pair M3 and M4 mirrored to the right, so that ip and in, and ck and ckb,
+exchange places in the mirror image. Each switch sits in the generator's substrate tap ring, the
+rings share their sides, and a metal 1 rail under the row ties them to vss. The clock lines run
+on metal 1 over the row, the input buses on metal 3 above them and the output buses on metal 3
+under the rail. The buses ip and in lie on two tracks, so the mirror holds only up to them: in the
+extracted netlist ck couples 169 aF to ip against 154 aF from ckb to in, and ip has 1.05 fF to vss
+against 1.23 fF on in.
+
+| Item | Value |
+|---|---|
+| Area | 59.3 um2 |
+| Transistors | 4 (M1 to M4, nfet_01v8, 3/0.15 um, body at vss) |
+| Extracted wiring capacitance | 9.9 fF |
+
+| Port | Layer | Function |
+|---|---|---|
+| ip, in | metal 3 | inputs |
+| op, on | metal 3 | outputs, ip to op and in to on while ck is high, crossed while ckb is high |
+| ck, ckb | metal 1 | clocks |
+| vss | metal 1 | body and tap rings |
+
+`signoff/chopper.toml` checks the cell alone at the three corners of the core: DRC, LVS against
+`xschem/chopper.sch`, extraction and one row, the worst on-resistance of the four switches in
+both clock positions at a common mode of 0.65 V, the highest that the chopper passes in the
+amplifier. The row must stay at most 2000 ohm and read 628, 1952 and 412 ohm at tt_1v80_27c,
+ss_1v62_0c and ff_1v98_70c. Note that the extracted switches carry no source and drain resistance
+(nrd, nrs), which the schematic's do, so the same bench on the schematic reads 675, 1999 and
+459 ohm, with almost no margin at ss_1v62_0c. The planted fault `tests/faults/chopper_long_switch.patch` draws M3
+with L 1.5 um in both the schematic and the layout script. LVS still matches, and the row of the
+cell and the amplifier's chopper_ron_in both fail.
 
 ## Input impedance
 
@@ -192,9 +232,9 @@ that everything that failed is listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make typ` | Runs the whole amplifier at tt_1v80_27c (calibration, then gain over two 500 Hz periods from 0.5 ms after done) and prints `gain_db`. |
-| `make check` | Runs the tcltest tests and the controller testbench, draws the core, then `signoff run signoff/alpnull.toml` on every bench at every corner and, beside it, `signoff run signoff/npath.toml` on the drawn core. This is the test command of CI. |
-| `make layout` | Draws npath in Magic from `layout/npath.tcl` into `build/layout/npath.gds`. |
-| `make extract` | Runs `signoff run signoff/npath.toml` on the drawn core. |
+| `make check` | Runs the tcltest tests and the controller testbench, draws the core and the chopper, runs `signoff run signoff/chopper.toml`, then `signoff run signoff/alpnull.toml` on every bench at every corner and, beside it, `signoff run signoff/npath.toml` on the drawn core. This is the test command of CI. |
+| `make layout` | Draws npath and the chopper in Magic from `layout/npath.tcl` and `layout/chopper.tcl` into `build/layout/npath.gds` and `build/layout/chopper.gds`. |
+| `make extract` | Runs `signoff run signoff/chopper.toml` and `signoff run signoff/npath.toml` on the drawn cells. |
 | `make png` | Writes `doc/npath_layout.png` from the drawn core's GDS. |
 | `make corners CORNER=ss_1v62_0c` | Runs the amp bench at one corner. |
 | `make mc` | Runs 30 fixed-seed mismatch samples of the offset and cal benches at typical and writes them to `runs/mc_tt_1v80_27c.txt`, failures too. |
@@ -211,7 +251,7 @@ controller for ngspice's `d_cosim`.
 
 | Cell | Form | Content |
 |---|---|---|
-| `chopper` | xschem leaf | four NMOS switches of 3/0.15 um, used for the input, output and feedback choppers |
+| `chopper` | xschem leaf, drawn | four NMOS switches of 3/0.15 um, used for the input, output and feedback choppers |
 | `inputnet` | xschem leaf | Cin (101 units of 10 x 10 um MIM), Cfb (1 unit), PMOS pseudo-resistors, reset switches, input short |
 | `ota` | xschem leaf | folded cascode with an NMOS input pair of 400 um2 per device and continuous-time CMFB to vrep |
 | `trimdac` | xschem leaf | 6-bit binary-weighted current steering into the OTA folding nodes, half-step source |
