@@ -17,7 +17,7 @@ alter @m.xdut.xstage2.xmn1.msky130_fd_pr__nfet_01v8[delvto] = 5m
 
 save v(outp) v(outn) v(done) v(en_source) v(xdut.xnpath.phi1) v(xdut.xnpath.phi2) v(xdut.xnpath.phi3) v(xdut.xnpath.phi4)
 set xtrtol=7
-tran 1u 1.17m
+tran 200n 1.17m
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

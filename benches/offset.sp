@@ -14,7 +14,7 @@ rsrcn srcn inn 10k
 set num_threads=1
 save v(outp) v(outn) v(done) v(en_source) v(xdut.xnpath.phi1) v(xdut.xnpath.phi2) v(xdut.xnpath.phi3) v(xdut.xnpath.phi4)
 set xtrtol=7
-tran 1u 1.17m
+tran 200n 1.17m
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
