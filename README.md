@@ -260,7 +260,7 @@ controller for ngspice's `d_cosim`.
 | `comparator` | xschem leaf | StrongARM with SR latch |
 | `bias` | xschem leaf | bias current sinks, vcm, vrep and vocm |
 | `alpnull` | `spice/alpnull.spice` | the top, with kit buffers on every digital input |
-| `cal_ctrl` | `rtl/cal_ctrl.sv` | power-up SAR controller, 32 cycles of wait and 8 cycles a bit, done 80 cycles (0.50 ms) after en |
+| `cal_ctrl` | `rtl/cal_ctrl.sv` | power-up SAR controller, 16 cycles of wait and 8 cycles a bit, done 64 cycles (0.40 ms) after en |
 
 ## Ports of alpnull
 
