@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/rtl/cal_ctrl.vvp
 
-.PHONY: all netlists rtl typ corners mc offset inject cmstep crossings blocks layout png extract test check symbols clean
+.PHONY: all netlists rtl typ corners mc offset inject cmstep crossings blocks cmpmc layout png extract test check symbols clean
 
 all: netlists rtl
 
@@ -64,7 +64,7 @@ cmstep: netlists rtl
 	status=$$?; cat runs/$@.txt; echo "exit status $$status" >> runs/$@.txt; exit $$status
 
 # Shortest bench of each block at the crossings of the supply, temperature and passive ranges, recorded whether it passes or not
-CROSSING_BENCHES := chopper filter cmfb startup noise dacspan ota_block stage2_block comparator bias
+CROSSING_BENCHES := chopper filter cmfb startup noise dacspan ota_block stage2_block comparator comparator_offset bias
 CROSSINGS := "ff_1v98_70c --at vdd=1.62 --at temp=70" "ss_1v62_0c --at temp=70" "ff_1v98_70c --at temp=0" \
 	ss_1v62_0c_rclow ff_1v98_70c_rchigh
 
@@ -79,7 +79,13 @@ crossings: netlists
 
 # Block benches of the leaf cells at one corner
 blocks: netlists
-	signoff sim benches/blocks.toml ota_block stage2_block comparator bias --corner $(CORNER)
+	signoff sim benches/blocks.toml ota_block stage2_block comparator comparator_offset bias --corner $(CORNER)
+
+# Comparator decisions and offset over mismatch at typical, recorded whether they pass or not
+cmpmc: netlists
+	@mkdir -p runs
+	signoff sim -j 1 benches/blocks.toml comparator comparator_offset --corner tt_1v80_27c --samples $(MC_SAMPLES) > runs/cmpmc_tt_1v80_27c.txt 2>&1; \
+	status=$$?; cat runs/cmpmc_tt_1v80_27c.txt; echo "exit status $$status" >> runs/cmpmc_tt_1v80_27c.txt; exit $$status
 
 # Drawn four-path core
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -54,6 +54,10 @@ Cbn bn 0 1p
 Ccp op 0 20f
 Ccn on 0 20f
 
+* test currents into the outputs for their impedance
+Izp 0 op dc 0 ac 0
+Izn 0 on dc 0 ac 0
+
 .control
 set num_threads=1
 
@@ -151,5 +155,31 @@ let dac_half_mv = ($os_31 - $os_31h)*1000
 let dac_mid_step_mv = ($os_31 - $os_32)*1000
 let ota_offset_mv = ($os_31 + $os_32)/2*1000
 print dac_span_mv dac_step_mv dac_half_mv dac_mid_step_mv ota_offset_mv
+
+* output impedance of one side with R_S and the comparator gate lifted, differential then common mode
+alter vac ac = 0
+alter rsp = 1e15
+alter rsn = 1e15
+alter ccp = 1e-18
+alter ccn = 1e-18
+alter izp ac = 0.5
+alter izn ac = -0.5
+ac lin 1 1 1
+let z = abs(v(op) - v(on))
+set z_low = "$&z"
+ac lin 1 1meg 1meg
+let z = abs(v(op) - v(on))
+let ota_rout_mohm = $z_low / 1e6
+let ota_cout_ff = sqrt(($z_low / z)^2 - 1) / (2 * pi * 1e6 * $z_low) * 1e15
+print ota_rout_mohm ota_cout_ff
+alter izn ac = 0.5
+ac lin 1 1 1
+let z = abs(v(op) + v(on))
+set z_low = "$&z"
+ac lin 1 1meg 1meg
+let z = abs(v(op) + v(on))
+let ota_rcm_kohm = $z_low / 1e3
+let ota_cm_pole_mhz = 1 / sqrt((z / $z_low)^2 - 1)
+print ota_rcm_kohm ota_cm_pole_mhz
 .endc
 .end

@@ -336,22 +336,118 @@ Stage 2, comparator and bias
 ----------------------------
 
 Comparator decisions at a high input common mode
-   The comparator block bench fails at every corner. At an input common mode of 0.45 V both groups of
-   decisions are right. At 0.7 V the output stays low for both signs at tt_1v80_27c, and a copy of
-   the bench at 0.625 V keeps the sign of the previous group at every corner, because the latch
-   regenerates only slowly from about 0.7 V. With 10 mV at 0.625 V every decision is right at every
-   corner. Node a sits at vrep (0.55 to 0.63 V) during calibration, behind an OTA gain of more than
-   70 dB, so a few millivolts at the comparator are a few microvolts at the OTA input. The bench is
-   not fixed yet and is listed in signoff/pending.
+   The first comparator block bench fired the comparator on every clock with 1 mV at input common
+   modes of 0.45 and 0.7 V, driven through 100 kOhm and 5 pF. It failed at every corner and at four
+   of the five range crossings: at 0.7 V the output stayed low for both signs at tt_1v80_27c, and a
+   copy at 0.625 V kept the sign of the previous group. The circuit was not the cause. With steps
+   forced to 10 ps through each decision, the same bench and its 0.625 V copy passed at the three
+   corners and the five crossings, with delays of 8 to 31 ns, and the supply read 0.03 to 0.33 uA
+   instead of up to 3.9 uA. Under ngspice's own step control the latch flipped or stalled
+   (Comparator decisions that depended on the time step, below).
+
+   The bench now tests what the calibration needs. A decision on an input at node a below v_min can
+   be wrong only for an OTA input error below v_min / A, and it then moves the final residual by at
+   most that much. With the OTA's lowest calibrate-mode gain (ota_gain_min_db, 67.2 dB or 2290, at
+   ss_1v62_0c and 70 C) and a twentieth of the smallest DAC step (0.55 mV), v_min is 63 mV. The
+   residual limit is 0.8 mV, and half a step with the DNL takes up to about 0.56 mV of it. The
+   comparator's offset from mismatch takes three sigma of v_min (comparator_offset bench, below), so
+   the small decisions are made at 30 mV, which is 13 uV at the OTA input.
+
+   The bench takes vrep from the bias cell (0.553 to 0.624 V over the corners and crossings) and
+   drives each input through a model of the OTA output in calibrate mode. ota_block reads that
+   output at 130 to 162 MOhm and 11.7 to 12.0 fF on each side, and 130 to 163 kOhm on each side for
+   the common mode, with the CMFB loop's pole at 0.74 to 0.76 MHz. The model takes the tt_1v80_27c
+   figures and adds the wire of node a and R_S into the open output chopper. The comparator fires
+   once in eight clocks through the AND gate of the top, and each 30 mV decision follows a 400 mV
+   one of the opposite sign. Both comparator benches force steps of 50 ps for 100 ns from each
+   decision edge. These read the same decisions as 10 ps steps at 1 and 3 mV at every corner and
+   crossing, with delays within 0.07 ns, and every decision there was right down to 0.84 mV.
+
+   .. list-table:: Comparator bench at 30 mV
+      :header-rows: 1
+
+      * - Corner or crossing
+        - vrep (V)
+        - Delay (ns)
+        - Supply (uA)
+        - Kick, common mode (mV)
+        - cmp_ok
+      * - tt_1v80_27c
+        - 0.594
+        - 11.5
+        - 0.006
+        - 240
+        - 1
+      * - ss_1v62_0c
+        - 0.624
+        - 23.3
+        - 0.004
+        - 133
+        - 1
+      * - ff_1v98_70c
+        - 0.555
+        - 7.7
+        - 0.108
+        - 345
+        - 1
+      * - ff_1v98_70c, 1.62 V, 70 C
+        - 0.553
+        - 10.6
+        - 0.060
+        - 238
+        - 1
+      * - ss_1v62_0c, 70 C
+        - 0.583
+        - 21.7
+        - 0.005
+        - 172
+        - 1
+      * - ff_1v98_70c, 0 C
+        - 0.596
+        - 6.8
+        - 0.009
+        - 312
+        - 1
+      * - ss_1v62_0c_rclow
+        - 0.624
+        - 18.7
+        - 0.003
+        - 144
+        - 1
+      * - ff_1v98_70c_rchigh
+        - 0.555
+        - 9.6
+        - 0.110
+        - 337
+        - 1
+
+   The supply is the average over decisions at one in eight clocks, and the bench fails it above
+   1 uA. The kick is the largest excursion of the input common mode from vrep while the clock is
+   high. The differential kick is 77 to 84 mV, and it comes after the decision.
+
+Comparator offset from mismatch
+   The comparator_offset bench finds the input at node a at which the comparator's decision turns,
+   by successive approximation over nine single-decision runs, on the same model of node a.
+   Without mismatch it reads 0.125 or -0.125 mV, half its last step, at every corner and crossing.
+   make cmpmc runs both comparator benches over 30 mismatch samples at tt_1v80_27c
+   (runs/cmpmc_tt_1v80_27c.txt). The offset lies between -19.1 and 24.1 mV with a sigma of 11 mV, and every sample decides right
+   at 30 mV, with delays of 11.4 to 14.3 ns.
 
 Regular PMOS cannot sense 0.6 V
    A regular PMOS needs 1.1 to 1.3 V of Vsg at 1 uA with a long channel, so a PMOS pair cannot sense
    0.6 to 0.7 V under a 1.62 V supply. The CMFB pairs, loads, mirrors and comparator inputs are LVT.
 
 Comparator decisions that depended on the time step
-   Trapezoidal integration flipped the sign of the latch's growing mode when a step was longer than
-   about twice the regeneration time, and a fast tail left only 1 ns to integrate the input. A slower
-   tail and 50 fF on each latch node fixed it.
+   Trapezoidal integration flips the sign of the latch's growing mode when a step is longer than
+   about twice the regeneration time. A slower tail and 50 fF on each latch node made this rarer but
+   did not stop it. At reltol 1e-3 and trtol 7 the steps still grew to 1.4 to 2.4 ns during
+   regeneration, and at ff_1v98_70c a difference of 31 mV that had grown the right way on the latch
+   nodes reversed in one 2.4 ns step, so a 10 mV decision came out wrong. trtol 1, reltol 1e-4 or
+   gear integration each read that decision right, but only forced steps are certain, so the
+   comparator benches force 50 ps for 100 ns from each decision edge. Under the simulator's own
+   step control the block bench flipped decisions at 10 mV and below and never at 20 mV, which is
+   9 uV at the OTA input. The whole-circuit benches keep that control, at trtol 1 because of their
+   XSPICE devices, and were not checked for such flips.
 
 Schematic pin offsets
    The kit's PMOS symbols have their source at the top pin, so labels placed by the NMOS offsets

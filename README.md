@@ -96,7 +96,8 @@ Records kept outside CI, each in `runs/` with its exit status:
 | Record | Circuit | Result |
 |---|---|---|
 | `make mc` (runs/mc_tt_1v80_27c.txt) | commit c76cbe8, extracted core | 30 samples at tt_1v80_27c: amp_offset -1.86 to 2.23 uV, ripple 0.057 to 0.50 mVpp, ota_residual -0.271 to 0.321 mV, offset before trim -0.888 to 0.561 mV, codes 30 to 32 |
-| `make crossings` (runs/crossings.txt) | commit c76cbe8, extracted core | every block bench at five range crossings; filter_gap 26.7 to 45.1 ns, rejection 32.0 to 37.7 dB; the comparator block bench fails at four crossings |
+| `make crossings` (runs/crossings.txt) | commit c76cbe8, extracted core | every block bench at five range crossings; filter_gap 26.7 to 45.1 ns, rejection 32.0 to 37.7 dB; the earlier comparator block bench fails at four crossings |
+| `make cmpmc` (runs/cmpmc_tt_1v80_27c.txt) | comparator cell of 319b887, block benches | 30 samples at tt_1v80_27c: every decision right at 30 mV, offset -19.1 to 24.1 mV (sigma 11 mV) |
 | `make cmstep` (runs/cmstep.txt) | transistor phase generator, made in the earlier work on this issue, not rerun | gain 40.06 to 40.16 dB at 0.6 V and at 0.3 V common mode at the three corners |
 | `make inject` (runs/inject_tt_1v80_27c.txt) | an earlier circuit, not rerun | 19.3 uV read back from a known 20 uV input at tt_1v80_27c |
 
@@ -201,7 +202,8 @@ that everything that failed is listed in `signoff/pending`.
 | `make offset CORNER=...` | Runs the offset bench at one corner without mismatch and writes `runs/offset_CORNER.txt`. |
 | `make inject` | Applies a known 20 uV input after calibration at typical, reads it back and writes `runs/inject_tt_1v80_27c.txt`. |
 | `make cmstep` | Steps the electrode common mode from 0.6 to 0.3 V and back after calibration at the three corners, reads the gain at each level and writes `runs/cmstep.txt`. |
-| `make blocks CORNER=...` | Runs the block benches of the OTA, stage 2, comparator and bias cells at one corner. |
+| `make blocks CORNER=...` | Runs the block benches of the OTA, stage 2, comparator and bias cells at one corner, with the comparator's offset. |
+| `make cmpmc` | Runs 30 fixed-seed mismatch samples of the comparator's decision and offset benches at typical and writes them to `runs/cmpmc_tt_1v80_27c.txt`, failures too. |
 | `make crossings` | Runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges (ff and ss at 1.62 V and 70 C, ff at 1.98 V and 0 C, ss_1v62_0c with resistors and capacitors low, ff_1v98_70c with them high) and writes `runs/crossings.txt`, failures too. |
 
 The first `make` netlists the leaf cells from `xschem/` into `build/netlist/` and compiles the
