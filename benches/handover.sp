@@ -15,13 +15,13 @@ set num_threads=1
 * Shift one stage-2 input device by 5 mV, about 1 V at the outputs in calibrate mode without the short
 alter @m.xdut.xstage2.xmn1.msky130_fd_pr__nfet_01v8[delvto] = 5m
 
-save v(outp) v(outn) v(done) v(en_source)
+save v(outp) v(outn) v(done) v(en_source) v(xdut.gp) v(xdut.gn)
 tran 200n 1.27m
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata offset.dat vout v(done) v(en_source)
+wrdata offset.dat vout v(done) v(en_source) v(xdut.gp) v(xdut.gn)
 rusage all
 .endc
 .end

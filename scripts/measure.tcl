@@ -193,6 +193,24 @@ proc measure::period_averages {times values t0 period count} {
     return $averages
 }
 
+# Largest minus smallest of the last count values
+proc measure::tail_spread {values count} {
+    if {$count < 2} {
+        error "measure: a spread needs at least two values, not $count"
+    }
+    if {[llength $values] < $count} {
+        error "measure: [llength $values] values, fewer than the $count asked for"
+    }
+    set tail [lrange $values end-[expr {$count - 1}] end]
+    foreach value $tail {
+        if {![string is double -strict $value]} {
+            error "measure: not a number: $value"
+        }
+    }
+    set sorted [lsort -real $tail]
+    return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+}
+
 # Overshoot in percent of a step from initial to final
 proc measure::overshoot_pct {samples initial final} {
     set step [expr {$final - $initial}]

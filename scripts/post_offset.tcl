@@ -1,6 +1,9 @@
-# Offset and ripple of the offset bench
+# Offset and ripple of the offset and handover benches
 
 source [file join [file dirname [info script]] whole.tcl]
+
+# Read the OTA inputs too when asked, as the handover bench does
+set gates [expr {[lindex $argv 0] eq "--gates"}]
 
 # Open the window 0.5 ms after done, where the hand-over ring has fallen below 0.6 uV at the input
 set record [whole::load offset.dat]
@@ -12,3 +15,17 @@ puts "post_offset: window [format %.1f [expr {$start * 1e6}]] to [format %.1f [e
 
 measure::report amp_offset_uv [expr {1e6 * [measure::mean $times $output $start $stop] / $whole::gain}]
 measure::report ripple_mvpp [expr {1e3 * [measure::peak_to_peak $times $output $start $stop]}]
+
+# Judge whether the window still sits on the hand-over tail
+set averages [measure::period_averages $times $output $start $whole::chop_period 10]
+puts "post_offset: chop-period means [join [lmap average $averages {format %.3f [expr {1e6 * $average / $whole::gain}]}]] uV"
+measure::report settle_uv [expr {1e6 * [measure::tail_spread $averages 5] / $whole::gain}]
+
+# Average the OTA input difference over the whole chop periods of the window
+if {$gates} {
+    set table [dict get $record table]
+    set difference [lmap positive [measure::column $table v(xdut.gp)] negative [measure::column $table v(xdut.gn)] {
+        expr {$positive - $negative}
+    }]
+    measure::report ota_input_mv [expr {1e3 * [measure::mean $times $difference $start $stop]}]
+}

@@ -176,6 +176,26 @@ test period-averages {averages over periods remove a chopping ripple} -body {
     list [near [lindex $averages 0] 0.6 1e-6] [near [lindex $averages 3] 0.7 1e-6]
 } -result {1 1}
 
+test spread-known {the last three of six values spread by 3} -body {
+    measure::tail_spread {1.0 2.0 3.0 7.0 4.0 5.0} 3
+} -result 3.0
+
+test spread-order {the spread is the same whichever end holds the largest value} -body {
+    list [measure::tail_spread {9.0 -1.0 0.5 2.5} 3] [measure::tail_spread {9.0 2.5 0.5 -1.0} 3]
+} -result {3.5 3.5}
+
+test spread-short {fewer values than asked for fails} -body {
+    measure::tail_spread {1.0 2.0} 5
+} -returnCodes error -match glob -result {*fewer than the 5 asked for}
+
+test spread-garbled {a value that is not a number fails} -body {
+    measure::tail_spread {1.0 2.0 x3 4.0} 3
+} -returnCodes error -match glob -result {*not a number: x3}
+
+test spread-one {a spread of one value fails} -body {
+    measure::tail_spread {1.0 2.0} 1
+} -returnCodes error -match glob -result {*at least two values*}
+
 test crossings-edges {a rise and a fall are told apart} -body {
     lassign [sampled 0 4e-3 1e-6 {expr {$t < 2e-3 ? $t * 1000.0 : 4.0 - $t * 1000.0}}] times values
     set rise [measure::crossings $times $values 0.5 rise]

@@ -19,10 +19,10 @@ proc write_record {directory file names step stop script} {
 }
 
 # Run a post script in a bench folder and return its figures
-proc run_post {script directory} {
+proc run_post {script directory args} {
     global env scripts
     set env(SIGNOFF_DIR) $directory
-    set output [exec [info nameofexecutable] [file join $scripts $script] 2>@1]
+    set output [exec [info nameofexecutable] [file join $scripts $script] {*}$args 2>@1]
     set figures [dict create]
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
@@ -93,6 +93,60 @@ test offset-garbled {a garbled record fails} -body {
     file copy [file join $cases table_garbled.dat] [file join $directory offset.dat]
     run_post post_offset.tcl $directory
 } -returnCodes error -match glob -result {*not a number*}
+
+# Offset record: done at 810 us, output drifting by slope from done, and a gate difference when one is given
+proc drift_record {t slope {gates ""}} {
+    set pi [expr {acos(-1)}]
+    set ripple [expr {1e-3 * sin(2 * $pi * 40e3 * $t)}]
+    set output [expr {2.02e-3 + $ripple + ($t > 810e-6 ? $slope * ($t - 810e-6) : 0.0)}]
+    set done [expr {$t > 810e-6 ? 1.8 : 0}]
+    if {$gates eq ""} {
+        return [list $t $output $done 1.8]
+    }
+    set gp [expr {1.0 + $gates / 2 + 5e-3 * sin(2 * $pi * 40e3 * $t)}]
+    set gn [expr {1.0 - $gates / 2}]
+    return [list $t $output $done 1.8 $gp $gn]
+}
+
+test offset-settle {a drift of 2.02 V/s spreads the last five chop-period means by 2 uV, rising or falling} -body {
+    set results {}
+    foreach slope {2.02 -2.02} {
+        set directory [fresh_directory]
+        write_record $directory offset.dat {time vout v(done) v(en_source)} 1e-7 2.1e-3 "drift_record \$t $slope"
+        lappend results [near [dict get [run_post post_offset.tcl $directory] settle_uv] 2.0 0.01]
+    }
+    set results
+} -result {1 1}
+
+test offset-settle-early {a step in the second chop period of the window leaves the last five flat} -body {
+    set directory [fresh_directory]
+    write_record $directory offset.dat {time vout v(done) v(en_source)} 1e-7 2.1e-3 \
+        {list $t [expr {$t > 1.335e-3 ? 3e-3 : 1e-3}] [expr {$t > 810e-6 ? 1.8 : 0}] 1.8}
+    near [dict get [run_post post_offset.tcl $directory] settle_uv] 0.0 1e-6
+} -result 1
+
+test offset-gates {a gate difference of -11.8 mV under a chopped ripple reads -11.8 mV, and +0.3 mV reads +0.3 mV} -body {
+    set results {}
+    foreach gates {-11.8e-3 0.3e-3} {
+        set directory [fresh_directory]
+        write_record $directory offset.dat {time vout v(done) v(en_source) v(xdut.gp) v(xdut.gn)} 1e-7 2.1e-3 \
+            "drift_record \$t 0 $gates"
+        lappend results [near [dict get [run_post post_offset.tcl $directory --gates] ota_input_mv] [expr {1e3 * $gates}] 1e-4]
+    }
+    set results
+} -result {1 1}
+
+test offset-gates-missing {a record without the gate columns fails when the gates are asked for} -body {
+    set directory [fresh_directory]
+    write_record $directory offset.dat {time vout v(done) v(en_source)} 1e-7 2.1e-3 {drift_record $t 0}
+    run_post post_offset.tcl $directory --gates
+} -returnCodes error -match glob -result {*no column v(xdut.gp)*}
+
+test offset-gates-only-asked {the offset bench prints no gate figure} -body {
+    set directory [fresh_directory]
+    write_record $directory offset.dat {time vout v(done) v(en_source)} 1e-7 2.1e-3 {drift_record $t 0}
+    dict exists [run_post post_offset.tcl $directory] ota_input_mv
+} -result 0
 
 proc startup_record {t fast slow} {
     set slow_node [expr {1.0 * (1 - exp(-$t / $slow))}]
