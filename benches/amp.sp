@@ -12,7 +12,7 @@ rsrcn srcn inn 10k
 .control
 set num_threads=1
 save v(srcp) v(srcn) v(inp) v(inn) v(outp) v(outn) v(done) v(en_source) i(vdd)
-tran 200n 5.05m
+tran 200n 5.15m
 let vsrc = v(srcp) - v(srcn)
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)

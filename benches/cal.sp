@@ -1,8 +1,8 @@
 * Alpnull OTA offset before and after calibration
 .options num_threads=1 method=gear
-* tcal is the controller's 80 cycles from en to done, and the follower and half step follow it.
+* tcal is the controller's 96 cycles from en to done, and the follower and half step follow it.
 * en rises on a clock edge, ten clock periods in, once the harness is static.
-.param ten=62.5u tcal=500u insert=0
+.param ten=62.5u tcal=600u insert=0
 
 * Clock with real edges
 vclk clk_source 0 pulse(0 {vdd} 0 2n 2n 3.123u 6.25u)
@@ -34,7 +34,7 @@ vinsert insert_ref 0 {insert}
 .control
 set num_threads=1
 save v(gp) v(gn) v(done) v(en_source) v(insert_ref) v(t5_d) v(t4_d) v(t3_d) v(t2_d) v(t1_d) v(t0_d)
-tran 100n 660u
+tran 100n 760u
 let vo = v(gn) - v(gp)
 let insert = v(insert_ref)
 let code = (32 * v(t5_d) + 16 * v(t4_d) + 8 * v(t3_d) + 4 * v(t2_d) + 2 * v(t1_d) + v(t0_d)) / vecmax(v(en_source))

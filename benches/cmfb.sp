@@ -125,7 +125,7 @@ Irefrc vdd ibiasrc 1u
 Xbiasrc vdd 0 ibiasrc ibotarc ibdacrc ibrc vcmrc vreprc vocmrc bias
 Rotarc vdd ibotarc 300k
 Rdacrc vdd ibdacrc 300k
-Xstrc vdd 0 gprc gnrc oprc onrc ibrc vocmrc vreprc lo hi stage2
+Xstrc vdd 0 gprc gnrc oprc onrc ibrc vocmrc vreprc lo hi lo stage2
 Rsprc vreprc gprc 250k
 Rsnrc vreprc gnrc 250k
 Clprc oprc 0 5.25p
@@ -138,7 +138,7 @@ Irefro vdd ibiasro 1u
 Xbiasro vdd 0 ibiasro ibotaro ibdacro ibro vcmro vrepro vocmro bias
 Rotaro vdd ibotaro 300k
 Rdacro vdd ibdacro 300k
-Xstro vdd 0 gpro gnro opro onro ibro vocmro vrepro lo hi stage2
+Xstro vdd 0 gpro gnro opro onro ibro vocmro vrepro lo hi lo stage2
 Rspro vrepro gpro 250k
 Rsnro vrepro gnro 250k
 Clpro opro 0 5.25p
@@ -157,7 +157,7 @@ Irefcc vdd ibiascc 1u
 Xbiascc vdd 0 ibiascc ibotacc ibdaccc ibcc vcmcc vrepcc vocmcc bias
 Rotacc vdd ibotacc 300k
 Rdaccc vdd ibdaccc 300k
-Xstcc vdd 0 gpcc gncc opcc oncc ibcc vocmcc vrepcc hi lo stage2
+Xstcc vdd 0 gpcc gncc opcc oncc ibcc vocmcc vrepcc hi lo lo stage2
 Rspcc vrepcc gpcc 250k
 Rsncc vrepcc gncc 250k
 Clpcc opcc 0 5.25p
@@ -170,7 +170,7 @@ Irefco vdd ibiasco 1u
 Xbiasco vdd 0 ibiasco ibotaco ibdacco ibco vcmco vrepco vocmco bias
 Rotaco vdd ibotaco 300k
 Rdacco vdd ibdacco 300k
-Xstco vdd 0 gpco gnco opco onco ibco vocmco vrepco hi lo stage2
+Xstco vdd 0 gpco gnco opco onco ibco vocmco vrepco hi lo lo stage2
 Rspco vrepco gpco 250k
 Rsnco vrepco gnco 250k
 Clpco opco 0 5.25p
@@ -188,7 +188,7 @@ Irefsc vdd ibiassc 1u
 Xbiassc vdd 0 ibiassc ibotasc ibdacsc ibsc vcmsc vrepsc vocmsc bias
 Rotasc vdd ibotasc 300k
 Rdacsc vdd ibdacsc 300k
-Xstsc vdd 0 gpsc gnsc opsc onsc ibsc vocmsc vrepsc lo hi stage2
+Xstsc vdd 0 gpsc gnsc opsc onsc ibsc vocmsc vrepsc lo hi lo stage2
 Egpsc gpsc 0 vrepsc 0 1
 Egnsc gnsc 0 vrepsc 0 1
 Clpsc opsc 0 5.25p
@@ -201,7 +201,7 @@ Irefso vdd ibiasso 1u
 Xbiasso vdd 0 ibiasso ibotaso ibdacso ibso vcmso vrepso vocmso bias
 Rotaso vdd ibotaso 300k
 Rdacso vdd ibdacso 300k
-Xstso vdd 0 gpso gnso opso onso ibso vocmso vrepso lo hi stage2
+Xstso vdd 0 gpso gnso opso onso ibso vocmso vrepso lo hi lo stage2
 Egpso gpso 0 vrepso 0 1
 Egnso gnso 0 vrepso 0 1
 Clpso opso 0 5.25p

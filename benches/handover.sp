@@ -15,8 +15,9 @@ set num_threads=1
 * Shift one stage-2 input device by 5 mV, about 1 V at the outputs in calibrate mode without the short
 alter @m.xdut.xstage2.xmn1.msky130_fd_pr__nfet_01v8[delvto] = 5m
 
+* Stop ten chop periods after the window opens, 0.5 ms after done at 0.61 ms
 save v(outp) v(outn) v(done) v(en_source) v(xdut.gp) v(xdut.gn)
-tran 200n 1.27m
+tran 200n 1.37m
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -9,11 +9,11 @@ vsrcn srcn 0 0.45
 rsrcp srcp inp 10k
 rsrcn srcn inn 10k
 
-* Stop ten chop periods after the window opens, 0.5 ms after done at 0.51 ms
+* Stop ten chop periods after the window opens, 0.5 ms after done at 0.61 ms
 .control
 set num_threads=1
 save v(outp) v(outn) v(done) v(en_source)
-tran 200n 1.27m
+tran 200n 1.37m
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

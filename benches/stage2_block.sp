@@ -16,7 +16,7 @@ Vdiff d 0 dc 0 ac 1
 Egp gp vrep d 0 0.5
 Egn gn vrep d 0 -0.5
 
-Xst2 vdds 0 gp gn op on ib_st2 vocm vrep cal calb stage2
+Xst2 vdds 0 gp gn op on ib_st2 vocm vrep cal calb cal stage2
 
 * Load each output with the next stage, the feedback chopper and Cfb
 Clp op 0 5.25p

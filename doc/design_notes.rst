@@ -185,6 +185,61 @@ Residual row blind to a stuck trim
    residual to 0.8 mV and the pretrim reading less the inserted offset to 1 mV, which shows that the
    offset reached the OTA with its sign.
 
+Slow settling after the hand-over
+   The offset window, 0.5 ms after done, sat on the tail of the hand-over. Eight mismatch samples at
+   ss_1v62_0c (seed 18, run with trtol 7 and the controller at a 100 ns timescale, 2.1 ms past done)
+   read chop-period means that swung by 25 to 147 uV at the input 60 to 90 us after done, moved by up
+   to 1.2 uV across the last five periods of the window and needed 450 to 700 us after done to stay
+   within 0.5 uV of their final values. Fitted from 100 to 900 us after done, every sample is one
+   damped sine with an envelope time constant of 110 to 118 us at 1.9 to 2.1 kHz (damping ratio 0.56
+   to 0.59, and 92 us at 2.24 kHz at tt_1v80_27c). This is the closed loop's own pole pair, the one
+   the step row's overshoot shows, so only the size of the first swing varied. That swing came from
+   the states which calibration leaves away from their values in the chopped loop. The network's
+   capacitors float while every phase is off, so they start from whatever their plates hold (in the
+   simulation about 30 mV of common mode against 0.63 V at node a, and up to 3.5 mV across each),
+   and the stage-2 gates sit at vrep while the loop wants them apart by the stage-2 offset. On
+   three samples, capacitors set to 0.63 V with nothing across them moved the first swing by -55 to
+   -123 uV. Raising run 8 cycles ahead of cal changed nothing, because the capacitors had no path to
+   discharge. Running the output chopper into the clamped stage 2 for 32 cycles ahead of cal cut the
+   swing to -36, -10 and +41 uV, in proportion to each sample's stage-2 offset, and tying each
+   stage-2 gate to its drain during those cycles cut it to -16, +13 and +22 uV.
+
+   The controller now raises run 16 cycles (100 us) before cal falls, and done rises with the fall
+   of cal. While run leads cal, the top runs the output chopper and ties each stage-2 gate to its
+   drain, so the capacitors and the stage-2 gates reach their chopped-loop values before the loop
+   closes. The input reset, the input short and the half step still follow cal. The same eight
+   samples now swing by 4 to 28 uV and stay within 0.5 uV of their final values from 250 to 450 us
+   after done (325 us at tt_1v80_27c without mismatch, against 450 us before). The window's figure
+   lies within 0.17 uV of each final value, against up to 0.96 uV before, and the last five
+   chop-period means of the window spread by at most 0.18 uV, against up to 1.17 uV. With the 5 mV
+   stage-2 offset of the handover bench, run as committed without mismatch at ss_1v62_0c, the first
+   swing falls from 384 to 119 uV and that spread from 2.71 to 0.51 uV, but the window there still
+   sits on the ring (8.4 to 6.8 uV across its ten periods). What is left follows the step of the
+   stage-2 output common mode when the ties open, through mismatch, because the stage-2
+   common-mode loop has only about 40 dB of gain (about 2 uV at the input for each millivolt of
+   that step in two samples of the 32-cycle trial). Each factor of e in the first swing costs one
+   envelope time constant, about 110 us at ss_1v62_0c.
+
+Mismatch draws moved by an added instance
+   A trial copy of the top with two kit gates placed before the network read other final offsets
+   and another stage-2 operating point for the same seed (a stage-2 gate difference of 2.53 against
+   0.67 mV and an output common mode of 605 against 619 mV). ngspice draws the mismatch of each
+   device in netlist order, so every device after an added one gets another draw, and the sample
+   becomes another circuit. The hand-over gates stand after the analog blocks of the top, so the
+   blocks keep their draws. The two gate-to-drain ties come last in stage 2 and shift the draws of
+   the feedback chopper and the comparator only, which moved the final offsets of the eight samples
+   at ss_1v62_0c by at most 0.02 uV.
+
+A DC held at the OTA inputs went unseen
+   With the stage-2 output short left out, gp - gn held -11.8 mV after done at ff_1v98_70c, while
+   the handover row reads the output only, where the choppers turn a DC at the OTA inputs into
+   ripple. The handover bench now saves gp and gn and prints their difference over the whole chop
+   periods of its window, judged within the residual row's 0.8 mV because such a DC acts as
+   residual OTA offset. A copy of the circuit of 319b887 without the short read -11.43 mV there
+   (and -21.2 uV on the handover row). With the hand-over lead of Slow settling after the
+   hand-over, the same change reads 0.18 mV at ff_1v98_70c, as with the short, because the reset
+   switches stay closed while stage 2 sits tied gate to drain.
+
 OTA and trim DAC
 ----------------
 

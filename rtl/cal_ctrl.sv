@@ -17,6 +17,8 @@ module cal_ctrl (
     localparam int BIT_CYCLES = 8;
     localparam int BIT_SHIFT = $clog2(BIT_CYCLES);
     localparam int LAST_CYCLE = WAIT_CYCLES + 6 * BIT_CYCLES - 1;
+    localparam int LEAD_CYCLES = 16;
+    localparam int DONE_CYCLE = LAST_CYCLE + LEAD_CYCLES;
 
     logic [6:0] cycle;
     logic [2:0] bit_index;
@@ -24,7 +26,7 @@ module cal_ctrl (
 
     // Current trial bit and the last cycle of its slot
     assign bit_index = 3'd5 - 3'((cycle - 7'(WAIT_CYCLES)) >> BIT_SHIFT);
-    assign bit_end = (cycle >= 7'(WAIT_CYCLES)) && (cycle[BIT_SHIFT-1:0] == BIT_SHIFT'(BIT_CYCLES - 1));
+    assign bit_end = (cycle >= 7'(WAIT_CYCLES)) && (cycle <= 7'(LAST_CYCLE)) && (cycle[BIT_SHIFT-1:0] == BIT_SHIFT'(BIT_CYCLES - 1));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -49,10 +51,13 @@ module cal_ctrl (
                     trim[bit_index - 3'd1] <= 1'b1;
             end
 
-            // Hand over to the chopped loop after the last decision
-            if (cycle == 7'(LAST_CYCLE)) begin
-                cal <= 1'b0;
+            // Start the clocks after the last decision, and let cal fall once the network has settled.
+            // While run leads cal, the top runs the output chopper into stage 2 with its gates tied to
+            // its drains, so the loop closes from its own operating point.
+            if (cycle == 7'(LAST_CYCLE))
                 run <= 1'b1;
+            if (cycle == 7'(DONE_CYCLE)) begin
+                cal <= 1'b0;
                 done <= 1'b1;
             end
         end
@@ -64,7 +69,8 @@ module cal_ctrl (
         if (!rst_n)
             strobe <= 1'b0;
         else
-            strobe <= en && !done && (cycle >= 7'(WAIT_CYCLES)) && (cycle[BIT_SHIFT-1:0] == BIT_SHIFT'(BIT_CYCLES - 2));
+            strobe <= en && !done && (cycle >= 7'(WAIT_CYCLES)) && (cycle < 7'(LAST_CYCLE)) &&
+                      (cycle[BIT_SHIFT-1:0] == BIT_SHIFT'(BIT_CYCLES - 2));
     end
 
 endmodule

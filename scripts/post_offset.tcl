@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] whole.tcl]
 # Read the OTA inputs too when asked, as the handover bench does
 set gates [expr {[lindex $argv 0] eq "--gates"}]
 
-# Open the window 0.5 ms after done, where the hand-over ring has fallen below 0.6 uV at the input
+# Open the window 0.5 ms after done, past the 450 us that the hand-over ring needs at ss_1v62_0c to stay within 0.5 uV
 set record [whole::load offset.dat]
 set start [expr {[dict get $record done] + 0.5e-3}]
 set stop [expr {$start + 10 * $whole::chop_period}]

@@ -28,13 +28,13 @@ xdac vdd vss ib_dac t0_i t1_i t2_i t3_i t4_i t5_i cal_i fp fn trimdac
 
 * Four-path network, R_S and phase generator, whose divider stops while run is low
 xand_npath clk_i run_i vss vss vdd vdd clk_npath sky130_fd_sc_hd__and2_1
-xnpath vdd vss ap an bp bn clk_npath run_i cal_i cks cksb cko ckob npath
+xnpath vdd vss ap an bp bn clk_npath run_i hold_i cks cksb cko ckob npath
 
 * Output chopper into the Miller stage
 xchop_out bp bn sp sn cko ckob vss chopper
 
 * Stage 2 drains cross over so that outp follows inp
-xstage2 vdd vss sp sn outn outp ib_st2 vocm vrep cal_i calb_i stage2
+xstage2 vdd vss sp sn outn outp ib_st2 vocm vrep hold_i holdb_i lead_i stage2
 
 * Feedback chopper, from the drain that falls with gp
 xchop_fb outn outp fbp fbn cks cksb vss chopper
@@ -43,6 +43,14 @@ xchop_fb outn outp fbp fbn cks cksb vss chopper
 xand_cmp clk_i strobe_i vss vss vdd vdd clk_cmp sky130_fd_sc_hd__and2_1
 xcmp vdd vss ap an clk_cmp cmp_i comparator
 xbuf_cmp cmp_i vss vss vdd vdd cmp_out sky130_fd_sc_hd__buf_2
+
+* Hand-over phases: hold while cal is high and run low, lead while both are high
+* While run leads, the output chopper runs and stage 2 sits with each gate tied to its drain, so the
+* network's capacitors and the stage-2 gates reach their chopped-loop values before the loop closes.
+xinv_run run_i vss vss vdd vdd runb_i sky130_fd_sc_hd__inv_2
+xand_hold cal_i runb_i vss vss vdd vdd hold_i sky130_fd_sc_hd__and2_1
+xinv_hold hold_i vss vss vdd vdd holdb_i sky130_fd_sc_hd__inv_2
+xand_lead cal_i run_i vss vss vdd vdd lead_i sky130_fd_sc_hd__and2_1
 
 * Estimated wire loads
 cw_gp gp vss 20f

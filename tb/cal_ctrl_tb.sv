@@ -42,15 +42,25 @@ module cal_ctrl_tb;
     // Calibrate against one offset and check the code and timing
     task automatic calibrate(input real offset, input int expected);
         int cycles;
+        int lead_start;
+        logic lead_held;
         offset_code = offset;
         @(negedge clk) en = 1'b1;
         cycles = 0;
         strobes = 0;
+        lead_start = 0;
+        lead_held = 1'b1;
         while (!done && cycles < 200) begin
             @(posedge clk) #1;
             cycles++;
+            if (run && lead_start == 0)
+                lead_start = cycles;
+            if (lead_start != 0 && !done)
+                lead_held &= cal && run && !strobe && trim == 6'(expected);
         end
-        check($sformatf("done after 80 cycles for %0.2f (took %0d)", offset, cycles), cycles == 80);
+        check($sformatf("run after 80 cycles for %0.2f (took %0d)", offset, lead_start), lead_start == 80);
+        check($sformatf("done after 96 cycles for %0.2f (took %0d)", offset, cycles), cycles == 96);
+        check("cal held, code fixed and no strobe while run leads", lead_held);
         check($sformatf("code %0d for %0.2f", expected, offset), trim == 6'(expected));
         check("run after done", run && !cal);
         check($sformatf("six comparator strobes (saw %0d)", strobes), strobes == 6);

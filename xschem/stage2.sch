@@ -16,6 +16,7 @@ C {ipin.sym} -400 -120 0 0 {name=p8 lab=vocm}
 C {ipin.sym} -400 -80 0 0 {name=p9 lab=vrep}
 C {ipin.sym} -400 -40 0 0 {name=p10 lab=cal}
 C {ipin.sym} -400 0 0 0 {name=p11 lab=calb}
+C {ipin.sym} -400 40 0 0 {name=p12 lab=lead}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPB
 W=4
 L=4
@@ -408,3 +409,41 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 900 0 0 {name=CO model=cap_mim_m3_1 W=25 
 C {lab_pin.sym} 1350 870 0 1 {name=l90 lab=op}
 C {lab_pin.sym} 1350 930 0 1 {name=l91 lab=on}
 T {5 pF across the outputs: takes the feedback chopper's Cfb charge at each edge, a third of the spike} 1390 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=MNT1
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 870 0 1 {name=lt1d lab=op}
+C {lab_pin.sym} 1780 900 0 0 {name=lt1g lab=lead}
+C {lab_pin.sym} 1820 930 0 1 {name=lt1s lab=gp}
+C {lab_pin.sym} 1820 900 0 1 {name=lt1b lab=vss}
+T {W/L 0.5/0.5 as the clamp dummies: ties gate to drain while run leads cal and carries no DC current} 1840 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2250 900 0 0 {name=MNT2
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2270 870 0 1 {name=lt2d lab=on}
+C {lab_pin.sym} 2230 900 0 0 {name=lt2g lab=lead}
+C {lab_pin.sym} 2270 930 0 1 {name=lt2s lab=gn}
+C {lab_pin.sym} 2270 900 0 1 {name=lt2b lab=vss}
+T {W/L 0.5/0.5 as the clamp dummies: ties gate to drain while run leads cal and carries no DC current} 2290 940 0 0 0.15 0.15 {}

@@ -5,7 +5,7 @@ template="name=x1"
 }
 T {@symname} -45 -6 0 0 0.3 0.3 {}
 T {@name} 135 -72 0 0 0.2 0.2 {}
-P 4 5 130 -60 -130 -60 -130 60 130 60 130 -60 {}
+P 4 5 130 -60 -130 -60 -130 80 130 80 130 -60 {}
 B 5 147.5 -52.5 152.5 -47.5 {name=vdd dir=inout}
 L 7 130 -50 150 -50 {}
 T {vdd} 125 -54 0 1 0.2 0.2 {}
@@ -39,3 +39,6 @@ T {cal} -125 26 0 0 0.2 0.2 {}
 B 5 -152.5 47.5 -147.5 52.5 {name=calb dir=in}
 L 4 -150 50 -130 50 {}
 T {calb} -125 46 0 0 0.2 0.2 {}
+B 5 -152.5 67.5 -147.5 72.5 {name=lead dir=in}
+L 4 -150 70 -130 70 {}
+T {lead} -125 66 0 0 0.2 0.2 {}

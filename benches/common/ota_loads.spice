@@ -33,7 +33,7 @@ xota vdd vss gp_ota gn_ota ap an ib_ota vrep fp fn ota
 xdac vdd vss ib_dac t0_i t1_i t2_i t3_i t4_i t5_i half_i fp fn trimdac
 xnpath vdd vss ap an bp bn vss vss cal_i cks cksb cko ckob npath
 xchop_out bp bn sp sn cko ckob vss chopper
-xstage2 vdd vss sp sn outn outp ib_st2 vocm vrep cal_i calb_i stage2
+xstage2 vdd vss sp sn outn outp ib_st2 vocm vrep cal_i calb_i vss stage2
 xcmp vdd vss ap an clk_cmp cmp_i comparator
 xbuf_cmp cmp_i vss vss vdd vdd cmp_out sky130_fd_sc_hd__buf_2
 cloadp outp vss 5p

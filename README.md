@@ -134,9 +134,11 @@ while 1de6246 took 4,506 s there and run D 4,447 s here (doc/design_notes.rst, C
 slower on the same benches).
 
 Run mode costs about 70 time points per microsecond at reltol 1e-4 and about 30 at 1e-3, against
-about 23 and 13 in calibrate mode, so the time a bench spends after done sets its cost. The offset
-window opens 0.5 ms after done and lasts ten chop periods. At tt_1v80_27c with mismatch the
-hand-over rings to 150 uV at the input 60 us after done and stays below 0.6 uV from 460 us.
+about 23 and 13 in calibrate mode, so the time a bench spends after done sets its cost. Run rises
+100 us before done. The offset window opens 0.5 ms after done and lasts ten chop periods. From done
+on, the chop-period means of the output stay within 0.5 uV at the input of their final values after
+325 us at tt_1v80_27c without mismatch and after 450 us at ss_1v62_0c in eight mismatch samples
+(Design notes, Slow settling after the hand-over).
 
 ## Drawn core
 
@@ -216,11 +218,11 @@ controller for ngspice's `d_cosim`.
 | `ota` | xschem leaf | folded cascode with an NMOS input pair of 400 um2 per device and continuous-time CMFB to vrep |
 | `trimdac` | xschem leaf | 6-bit binary-weighted current steering into the OTA folding nodes, half-step source |
 | `npath` | xschem leaf, drawn | R_S of 250 kOhm per side, two 40 pF floating MIM capacitors, eight switches and the phase generator with one RC non-overlap |
-| `stage2` | xschem leaf | NMOS common-source Miller stage with 30 pF per side, 5 pF across the outputs, CMFB to vocm, gate clamps, output short in calibration |
+| `stage2` | xschem leaf | NMOS common-source Miller stage with 30 pF per side, 5 pF across the outputs, CMFB to vocm, gate clamps and output short in calibration, gate-to-drain ties while run leads cal |
 | `comparator` | xschem leaf | StrongARM with SR latch |
 | `bias` | xschem leaf | bias current sinks, vcm, vrep and vocm |
 | `alpnull` | `spice/alpnull.spice` | the top, with kit buffers on every digital input |
-| `cal_ctrl` | `rtl/cal_ctrl.sv` | power-up SAR controller, 32 cycles of wait and 8 cycles a bit, done 80 cycles (0.50 ms) after en |
+| `cal_ctrl` | `rtl/cal_ctrl.sv` | power-up SAR controller, 32 cycles of wait and 8 cycles a bit, run 80 cycles after en, then cal low and done 16 cycles later (0.60 ms after en) |
 
 ## Ports of alpnull
 
@@ -232,7 +234,7 @@ controller for ngspice's `d_cosim`.
 | ibias | in | 1 uA into the pin | bias current |
 | clk | in | 160 kHz, CMOS | master clock |
 | run | in | CMOS | 1 runs the phase generator, 0 parks the choppers straight |
-| cal | in | CMOS | 1 shorts the inputs, closes the reset switches, opens the output chopper, clamps the stage-2 gates and adds the half step |
+| cal | in | CMOS | 1 shorts the inputs, closes the reset switches and adds the half step. With run low it also opens the output chopper, clamps the stage-2 gates and shorts the stage-2 outputs, and with run high it ties each stage-2 gate to its drain |
 | strobe | in | CMOS | 1 lets the next clock edge fire the comparator |
 | trim5 to trim0 | in | CMOS | trim code, 100000 is mid-scale |
 | cmp_out | out | CMOS | comparator decision |
