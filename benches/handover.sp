@@ -15,14 +15,15 @@ set num_threads=1
 * Shift one stage-2 input device by 5 mV, about 1 V at the outputs in calibrate mode without the short
 alter @m.xdut.xstage2.xmn1.msky130_fd_pr__nfet_01v8[delvto] = 5m
 
-save v(outp) v(outn) v(done) v(en_source) v(xdut.xnpath.phi1) v(xdut.xnpath.phi2) v(xdut.xnpath.phi3) v(xdut.xnpath.phi4)
+* Stop ten chop periods after the window opens, 0.5 ms after done at 0.51 ms
+save v(outp) v(outn) v(done) v(en_source) v(xdut.gp) v(xdut.gn) v(xdut.xnpath.phi1) v(xdut.xnpath.phi2) v(xdut.xnpath.phi3) v(xdut.xnpath.phi4)
 set xtrtol=7
-tran 200n 1.17m
+tran 200n 1.26m
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata offset.dat vout v(done) v(en_source) v(xdut.xnpath.phi1) v(xdut.xnpath.phi2) v(xdut.xnpath.phi3) v(xdut.xnpath.phi4)
+wrdata offset.dat vout v(done) v(en_source) v(xdut.gp) v(xdut.gn) v(xdut.xnpath.phi1) v(xdut.xnpath.phi2) v(xdut.xnpath.phi3) v(xdut.xnpath.phi4)
 rusage all
 .endc
 .end
