@@ -67,14 +67,14 @@ proc fresh_directory {} {
     return $directory
 }
 
-# Step record: done at 510 us, the output moves by step at 1.2 ms, and two chop periods
+# Step record: done at 510 us, the output moves by step at 0.9 ms, and two chop periods
 # after it stand above the final value by first and second (fractions of the step)
 proc step_record {t step first second} {
     set period 25e-6
     set pi [expr {acos(-1)}]
     set output [expr {0.01 + 2e-3 * sin(2 * $pi * 40e3 * $t)}]
-    if {$t >= 1.2e-3} {
-        set slot [expr {int(($t - 1.2e-3) / $period + 1e-9)}]
+    if {$t > 0.9e-3 + 1e-9} {
+        set slot [expr {int(($t - 0.9e-3) / $period + 1e-9)}]
         set output [expr {$output + $step}]
         if {$slot == 2} {
             set output [expr {$output + $first * $step}]
@@ -115,9 +115,16 @@ test step-rail {an output that slews to a rail shows no overshoot and a gain far
 
 test step-short {a record that ends before the settled window fails} -body {
     set directory [fresh_directory]
-    write_record $directory step.dat [list time vout v(done) v(en_source) {*}$phase_names] 1e-6 2.0e-3 {step_record $t 0.2 0.1 0.0}
+    write_record $directory step.dat [list time vout v(done) v(en_source) {*}$phase_names] 1e-6 1.8e-3 {step_record $t 0.2 0.1 0.0}
     run_post post_step.tcl $directory
 } -returnCodes error -match glob -result {*ends before*}
+
+test step-late {a calibration that ends less than 0.35 ms before the step fails} -body {
+    set directory [fresh_directory]
+    write_record $directory step.dat [list time vout v(done) v(en_source) {*}$phase_names] 1e-6 2.25e-3 \
+        {lreplace [step_record $t 0.2 0.1 0.0] 2 2 [expr {$t > 600e-6 ? 1.8 : 0.0}]}
+    run_post post_step.tcl $directory
+} -returnCodes error -match glob -result {*too late*}
 
 test step-missing {a missing record fails} -body {
     run_post post_step.tcl [fresh_directory]
