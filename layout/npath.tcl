@@ -176,22 +176,38 @@ puts "npath: series resistors placed"
 # unless one of them is on its rail there.
 set slots {
     {XMN78 0.42 0.15 cks_n run cks}      {XMP77 0.84 0.15 vdd run cks}
-    {XMN79 0.42 0.15 vss q2 cks_n}       {XMP75 0.84 0.15 cks_p q2 vdd}
+    {XMN79 0.42 0.15 cks_n q2 cks_g}     {}
+    {XMN101 0.42 0.15 cks_g quiet vss}   {XMP102 0.84 0.15 vdd quiet cks_p}
+    {}                                   {XMP75 0.84 0.15 cks_p q2 vdd}
     {XMN80 0.42 0.15 vss cksb cks_n}     {}
-    {XMN83 0.42 0.15 vss q2b cksb}       {XMP81 0.84 0.15 cksb_p0 q2b vdd}
+    {}                                   {XMP76 0.84 0.15 cks_p cksb cks}
+    {XMN83 0.42 0.15 cksb q2b cksb_n}    {}
+    {XMN103 0.42 0.15 cksb_n quiet vss}  {XMP104 0.84 0.15 vdd quiet cksb_p0}
+    {}                                   {XMP81 0.84 0.15 cksb_p0 q2b vdd}
     {XMN84 0.42 0.15 vss cks cksb}       {XMP82 0.84 0.15 cksb_p0 cks cksb}
     {XMN89 0.42 0.15 vss cal cko}        {XMP85 0.84 0.15 cko_p1 cal vdd}
     {XMN90 0.42 0.15 cko run cko_n}      {}
-    {XMN91 0.42 0.15 vss q2 cko_n}       {}
+    {XMN91 0.42 0.15 cko_n q2 cko_g}     {}
+    {XMN105 0.42 0.15 cko_g quiet vss}   {}
     {XMN92 0.42 0.15 vss ckob cko_n}     {}
-    {XMN96 0.42 0.15 vss q2b ckob}       {XMP93 0.84 0.15 ckob_p0 q2b vdd}
+    {XMN96 0.42 0.15 ckob q2b ckob_n}    {}
+    {XMN107 0.42 0.15 ckob_n quiet vss}  {XMP108 0.84 0.15 vdd quiet ckob_p0}
+    {}                                   {XMP93 0.84 0.15 ckob_p0 q2b vdd}
     {XMN97 0.42 0.15 vss cko ckob}       {}
     {XMN98 0.42 0.15 vss cal ckob}       {XMP95 0.84 0.15 ckob_p1 cal ckob}
-    {}                                   {XMP76 0.84 0.15 cks_p cksb cks}
     {}                                   {XMP86 0.84 0.15 cko_p1 run cko}
     {}                                   {XMP87 0.84 0.15 cko_p1 q2 cko_p2}
+    {}                                   {XMP106 0.84 0.15 cko_p1 quiet cko_p2}
     {}                                   {XMP88 0.84 0.15 cko_p2 ckob cko}
     {}                                   {XMP94 0.84 0.15 ckob_p0 cko ckob_p1}
+    {XMN116 0.42 0.15 quiet blankb vss}  {XMP111 0.84 0.5 vdd blankb quiet_p0}
+    {XMN117 0.42 0.15 vss phi4 quiet}    {}
+    {}                                   {XMP112 0.84 0.5 quiet_p0 phi4 quiet_p1}
+    {XMN118 0.42 0.15 vss phi2 quiet}    {}
+    {}                                   {XMP113 0.84 0.5 quiet_p1 phi2 quiet_p2}
+    {XMN119 0.42 0.15 vss phi1 quiet}    {}
+    {}                                   {XMP114 0.84 0.5 quiet_p2 phi1 quiet_p3}
+    {XMN120 0.42 0.15 vss phi3 quiet}    {XMP115 0.84 0.5 quiet_p3 phi3 quiet}
     {XMN54 0.42 0.15 vss q1 phi1}        {XMP51 1.5 0.15 phi1_p0 q1 vdd}
     {XMN55 0.42 0.15 vss q2 phi1}        {}
     {XMN56 0.42 0.15 vss holdb phi1}     {XMP53 1.5 0.15 phi1_p1 holdb phi1}
@@ -220,7 +236,8 @@ set slots {
     {}                                   {XMP22 0.84 0.15 q1_m1_cp clkb q1_m1}
     {}                                   {XMP26 0.84 0.15 q1b blankd q1_m2}
     {}                                   {XMP30 0.84 0.15 q1b_cp blank q1b}
-    {XMN33 0.42 0.15 q1 clkb q2_m1}      {}
+    {XMN110 0.42 0.15 vss q1b q2_d}      {XMP109 0.84 0.15 vdd q1b q2_d}
+    {XMN33 0.42 0.15 q2_d clkb q2_m1}    {}
     {XMN36 0.42 0.15 vss q2_m1 q2_m2}    {XMP35 0.84 0.15 vdd q2_m1 q2_m2}
     {XMN39 0.42 0.15 q2_m1 clk q2_m1_cn} {}
     {XMN40 0.42 0.15 vss q2_m2 q2_m1_cn} {XMP37 0.84 0.15 q2_m1_cp q2_m2 vdd}
@@ -229,7 +246,7 @@ set slots {
     {XMN47 0.42 0.15 q2b blankb q2b_cn}  {}
     {XMN48 0.42 0.15 vss q2 q2b_cn}      {XMP45 0.84 0.15 q2b_cp q2 vdd}
     {XMN50 0.42 0.15 vss q2 q2n}         {XMP49 0.84 0.15 vdd q2 q2n}
-    {}                                   {XMP34 0.84 0.15 q2_m1 clk q1}
+    {}                                   {XMP34 0.84 0.15 q2_m1 clk q2_d}
     {}                                   {XMP38 0.84 0.15 q2_m1_cp clkb q2_m1}
     {}                                   {XMP42 0.84 0.15 q2b blankd q2_m2}
     {}                                   {XMP46 0.84 0.15 q2b_cp blank q2b}
@@ -264,6 +281,7 @@ foreach {nmos pmos} $slots {
     foreach device [list $nmos $pmos] kind {n p} {
         if {$device eq ""} continue
         lassign $device name w l left gate right
+        set xslot($name) $x
         lappend devices [list $kind $x $off {*}$device]
         if {$kind eq "p"} { set wmax [expr {max($wmax, $w)}] }
         foreach net [list $left $gate $right] dx [list -$off 0 $off] {
@@ -289,6 +307,20 @@ foreach net {phi1 phi2 phi3 phi4} dx {-0.5 0.5 -1.5 1.5} {
     lappend tspan($net) $xf($net)
 }
 foreach net $ports { lappend tspan($net) 88.0 }
+
+# Put the latch capacitors in a row under the flip-flops, each fed by a metal 4 column from its track
+set latches {CS1 q1_m1 CS2 q1_m2 CS3 q1 CS4 q1b CS5 q2_m1 CS6 q2_m2 CS7 q2 CS8 q2b}
+set wcap 5.5
+set cpitch 9.0
+set ycap [expr {$yn - 5.5}]
+set xcap0 [expr {($xslot(XMN17) + $xslot(XMP46)) / 2.0 - 3.5 * $cpitch}]
+set xcap0 [expr {min($xcap0, $rowend - 2.5 - 7 * $cpitch)}]
+set k 0
+foreach {name net} $latches {
+    set xcap($name) [expr {$xcap0 + $k * $cpitch}]
+    lappend tspan($net) [expr {$xcap($name) - 0.73}]
+    incr k
+}
 
 # Share a track between nets whose spans lie 0.8 um apart
 set ych [expr {$yn + 1.6}]
@@ -403,6 +435,23 @@ foreach net {phi1 phi2 phi3 phi4} {
     set hi [tcl::mathfunc::max {*}$pspan($net)]
     rect m2 [expr {$lo - 0.2}] [expr {$phase($net) - 0.15}] [expr {$hi + 0.2}] [expr {$phase($net) + 0.15}]
 }
+
+# Latch capacitors, top plate to the latch on metal 4 and bottom plate to the vss rail
+# The cell's origin sits 0.73 um right of the top plate's centre, and its bottom plate comes up
+# to metal 4 in a strip on the right side.
+foreach {name net} $latches {
+    set x $xcap($name)
+    place sky130_fd_pr__cap_mim_m3_1 $name $x $ycap -3.68 -2.95 w $wcap l $wcap
+    set xt [expr {$x - 0.73}]
+    rect m4 [expr {$xt - 0.2}] [expr {$ycap + 2.3}] [expr {$xt + 0.2}] $track($net)
+    via3 $xt $track($net)
+    set xb [expr {$x + 2.7}]
+    set yb [expr {$ycap + 2.5}]
+    via2 $xb $yb
+    rect m2 [expr {$xb - 0.13}] $yb [expr {$xb + 0.13}] [expr {$yn - 0.55}]
+    via1 $xb [expr {$yn - 0.55}]
+}
+puts "npath: [expr {[llength $latches] / 2}] latch capacitors placed"
 
 # Channel tracks with their names
 foreach net [lsort [array names tspan]] {
