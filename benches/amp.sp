@@ -13,7 +13,7 @@ rsrcn srcn inn 10k
 set num_threads=1
 save v(srcp) v(srcn) v(inp) v(inn) v(outp) v(outn) v(done) v(en_source) i(vdd) v(xdut.xnpath.phi1) v(xdut.xnpath.phi2) v(xdut.xnpath.phi3) v(xdut.xnpath.phi4)
 set xtrtol=7
-tran 200n 5.05m
+tran 200n 3.05m
 let vsrc = v(srcp) - v(srcn)
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
