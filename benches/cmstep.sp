@@ -12,7 +12,9 @@ rsrcn srcn inn 10k
 
 .control
 set num_threads=1
-save v(srcp) v(srcn) v(inp) v(inn) v(outp) v(outn) v(done) v(en_source) v(xdut.gp) v(xdut.gn)
+save v(srcp) v(srcn) v(inp) v(inn) v(outp) v(outn) v(done) v(en_source) v(xdut.gp) v(xdut.gn) v(xdut.xota.tail)
+* trtol 7 as in the CI benches, which read the amp bench's gain within 0.001 dB of trtol 1
+set xtrtol=7
 tran 200n 6.82m
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
@@ -20,7 +22,7 @@ let gate_cm = (v(xdut.gp) + v(xdut.gn)) / 2
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata cmstep.dat vin vout gate_cm v(done) v(en_source)
+wrdata cmstep.dat vin vout gate_cm v(xdut.xota.tail) v(done) v(en_source)
 rusage all
 .endc
 .end

@@ -199,22 +199,23 @@ proc cmstep_record {t} {
     set pins [expr {0.5e-3 * sin(2 * $pi * 500 * $t)}]
     set output [expr {$scale * sin(2 * $pi * 500 * $t)}]
     set gate [expr {$low ? 0.72 : 1.0}]
+    set tail [expr {$low ? 0.12 : 0.25}]
     set done [expr {$t > 810e-6 ? 1.8 : 0.0}]
-    return [list $t $pins $output $gate $done 1.8]
+    return [list $t $pins $output $gate $tail $done 1.8]
 }
 
 test cmstep-figures {gain at 0.3 V and after the return, and the lowest gate common mode} -body {
     set directory [fresh_directory]
-    write_record $directory cmstep.dat {time vin vout gate_cm v(done) v(en_source)} 1e-6 6.82e-3 {cmstep_record $t}
+    write_record $directory cmstep.dat {time vin vout gate_cm v(xdut.xota.tail) v(done) v(en_source)} 1e-6 6.82e-3 {cmstep_record $t}
     set figures [run_post post_cmstep.tcl $directory]
     list [near [dict get $figures gain_low_db] 45.105 0.01] [near [dict get $figures gain_back_db] 46.021 0.01] \
-        [near [dict get $figures gate_cm_min_v] 0.72 1e-6]
-} -result {1 1 1}
+        [near [dict get $figures gate_cm_min_v] 0.72 1e-6] [near [dict get $figures tail_vds_min_v] 0.12 1e-6]
+} -result {1 1 1 1}
 
 test cmstep-late {a calibration that ends after the step fails} -body {
     set directory [fresh_directory]
-    write_record $directory cmstep.dat {time vin vout gate_cm v(done) v(en_source)} 1e-5 6.82e-3 \
-        {list $t 0 0 1.0 [expr {$t > 1.5e-3 ? 1.8 : 0.0}] 1.8}
+    write_record $directory cmstep.dat {time vin vout gate_cm v(xdut.xota.tail) v(done) v(en_source)} 1e-5 6.82e-3 \
+        {list $t 0 0 1.0 0.25 [expr {$t > 1.5e-3 ? 1.8 : 0.0}] 1.8}
     run_post post_cmstep.tcl $directory
 } -returnCodes error -match glob -result {*too late*}
 
