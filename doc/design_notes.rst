@@ -166,8 +166,9 @@ Looser time-step control moved the offset
    0.12 to 0.50 mVpp, more than a tenth of the row's margin, because a marginal trim decision
    lands on another code. ngspice's bypass option moved the same run to 6.01 uV. In the cal bench
    trtol 7 read the same residuals to six digits, but three of four inserted-offset runs at
-   ss_1v62_0c then stopped with a time reversal in the Icarus shim (above). The benches keep trtol
-   1 and no bypass. The cal bench now enables the controller at 62.5 us instead of 200 us and stops
+   ss_1v62_0c then stopped with a time reversal in the Icarus shim (above). The benches kept trtol
+   1 and no bypass then; they now run at trtol 7 with the controller at a 100 ns timescale
+   (Whole-circuit benches within the CI budget, below). The cal bench now enables the controller at 62.5 us instead of 200 us and stops
    100 us after done, because its harness is static from 5 us on; its figures read the same to
    five digits (eight samples at tt_1v80_27c, four inserts at ss_1v62_0c) with 17 % fewer points.
 
@@ -239,6 +240,50 @@ A DC held at the OTA inputs went unseen
    (and -21.2 uV on the handover row). With the hand-over lead of Slow settling after the
    hand-over, the same change reads 0.18 mV at ff_1v98_70c, as with the short, because the reset
    switches stay closed while stage 2 sits tied gate to drain.
+
+Whole-circuit benches within the CI budget
+   Run E summed about 2.7 million accepted time points, against CI's budget of 1.2 million. The
+   cuts, with what each was checked against:
+
+   * Both controller modules run at a 100 ns timescale and every deck with the d_cosim controller
+     sets xtrtol to 7 before its analysis. The review's trial read the same gain (40.123 against
+     40.124 dB) and offset (0.1105 against 0.1113 uV) at tt_1v80_27c in about half the points. The
+     cal bench at tt_1v80_27c read the same residuals and codes to five digits as trtol 1 with a
+     1 ps timescale and 100 ns steps (no insert and +16, -16, +5 and -12 mV inserted: -0.3054,
+     0.0829, -0.0829, -0.2431 and 0.1050 mV, codes 32, 57, 6, 40 and 12) in 4,750 points a run
+     against 12,200.
+   * reltol is 1e-3 in every CI bench but the filter (1e-4); the offset and handover benches ran at
+     3e-4 only because a time reversal in the Icarus shim stopped runs at 1e-3, and with the 100 ns
+     timescale none did in the validation runs or in CI.
+   * The maximum step stays 200 ns: a 1 us step put phase faults into the amp and offset benches
+     (Counter latches that flipped at the end of blank under trtol 7).
+   * The controller waits 16 cycles (100 us) for the bias instead of 32; the startup bench shows it
+     settled in 31 to 44 us over the corners. Run leads cal by 16 cycles (Slow settling after the
+     hand-over), so done comes 0.50 ms after en.
+   * The amp bench reads one 500 Hz period from 0.5 ms after done and stops at 3.05 ms: one period
+     read the same gain within 0.0006 dB as two at the three corners. The offset and handover
+     benches stop at 1.26 ms, after ten chop periods from 0.5 ms after done. The step comes 0.39 ms
+     after done, where the hand-over ring is a few microvolts against a 200 mV output step, and the
+     bench stops 40 chop periods later. The cal bench enables the controller at 25 us and stops at
+     600 us, and forces 2 ns steps for 24 ns around each comparator decision (Comparator decisions
+     in the cal bench at a 1 us step, below).
+   * The filter bench runs at trtol 7, which read the same rejection within 0.01 dB and the same
+     gaps as trtol 1 at the three corners and the five crossings, in 42 % fewer points.
+
+   Not done: a trtol 1 baseline of every whole-circuit bench on the final circuit at one corner.
+   The comparisons above were made on the circuits of their time (cal after the hand-over lead,
+   the amp periods on the final circuit, the gain and offset trials on the circuit of the review).
+
+Comparator decisions in the cal bench at a 1 us step
+   Run F, `.ci/run` on a clean clone of a60239d with every cut but this one, read ota_residual -0.75 to 0.74 mV at
+   ff_1v98_70c, against -0.26 to 0.38 mV in run E, while tt_1v80_27c and ss_1v62_0c read the same
+   as run E. Sample 2 there ended at code 32 with -0.748 mV; its rerun at trtol 1, or at trtol 7 with
+   a 100 ns maximum step, ended at code 31 with -0.046 mV. The comparator latch regenerates within
+   one long step, as in its block bench (Comparator decisions that depended on the time step). A
+   100 ns maximum step doubled the points of a run (9,626 against 4,664), so the bench now forces
+   steps of 2 ns for 24 ns from 2 ns before each of the six decision edges, which read code 31 in
+   sample 2 and residuals of -0.22 to 0.07 mV in samples 1, 2, 4 and 6 for about 300 more points
+   a run, and stops at 600 us instead of 620 us.
 
 OTA and trim DAC
 ----------------
@@ -392,6 +437,35 @@ Metal 1 notches between the chopper's tap rings
    the bars of neighbouring switches stop 0.05 um apart. The first chopper build joined them with
    a rail 0.03 um lower than the bars, which left notches between them (three m1.2 errors in the
    KLayout deck, six met1.2 in Magic). The rail now covers the full height of the bars.
+
+Counter latches that flipped at the end of blank under trtol 7
+   With trtol 7 (set xtrtol=7) and a 200 ns maximum step, the amp bench at ss_1v62_0c counted
+   2 phase faults without mismatch and up to 8 in single mismatch samples, and at ff_1v98_70c 3 and
+   up to 6, on the drawn core of ed62e48. Saving the generator's internal nodes showed a master
+   latch of the counter (q2 once, q1 once) flip in one step of about 2.4 ns as the blanking pulse
+   ended, while ckr left its slow RC ramp. The latch nodes held about a femtofarad, so their charge
+   stayed under chgtol and the step control never looked at them. chgtol 1e-16 cured it in about
+   2.5 times the points. Ideal capacitors on the eight latch nodes of the extracted netlist, in the
+   four worst amp runs, read 0, 0, 1 and 0 faults at 20 fF and none at 50 fF. The generator now has
+   a MIM capacitor of 5.5 by 5.5 um (64 fF, 55 fF at the low capacitance corner) on each latch node,
+   drawn in a row under the flip-flops, and an inverter pair buffers q1 into the next master so
+   that q1 does not carry that master's capacitor. With them, the amp bench read no phase fault at
+   the three corners, nor the offset bench in eight mismatch samples at ss_1v62_0c, nor the step
+   and handover benches at tt_1v80_27c (validation runs of f3f1409 beside the CI settings). The
+   capacitors do not make a 1 us maximum step safe: with them the amp bench counted 18 faults at
+   ss_1v62_0c and 21 at ff_1v98_70c, and the offset bench 0 to 13 in eight samples at ss_1v62_0c,
+   so every whole-circuit bench keeps 200 ns.
+
+Chopper clocks that raced the phase edges
+   cksb and ckob changed 0.5 ns after phi2 and phi4 fell at ff_1v98_70c and at two range crossings,
+   a race that gate delays alone decided, worth about 1e-4 of a phase's charge on the wrong
+   capacitor by the review's estimate. Since the generator was redrawn for the latch capacitors, the
+   chopper clock latches now take their set inputs only while quiet is high, which is blank with
+   every phase low, from a NOR whose PMOS chain has L 0.5 um so that quiet rises some nanoseconds
+   after the phases fall. The filter bench read chop_margin 5.3 to 13.2 ns over the five range
+   crossings (signoff sim of benches/crossings.toml at each crossing, on the tree of f3f1409, not
+   recorded in runs/) and 8.0 ns at tt_1v80_27c on the extracted core, against 0.5 to 1.4 ns
+   before, with the same gaps (26.9 to 45.3 ns) and a rejection of 31.6 to 37.6 dB.
 
 Stage 2, comparator and bias
 ----------------------------

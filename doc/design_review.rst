@@ -4,7 +4,8 @@ Design review
 The plan of Alpnull was reviewed before design work by working concrete cases through it on
 paper. The table keeps every fault found, its fix and the run that now shows the fix holds. A
 second reading of the plan added rows 12 to 14, a check of the benches and of the range crossings
-added rows 15 to 22, and the work on corners, mismatch and the drawn core added rows 23 to 27.
+added rows 15 to 22, the work on corners, mismatch and the drawn core added rows 23 to 27, and
+the review of the CI cost, the extracted rejection and the hand-over added rows 28 to 35.
 Where no run covers a row yet, the last column says so.
 
 .. list-table::
@@ -53,10 +54,12 @@ Where no run covers a row yet, the last column says so.
      - A window that opens at done sits on the hand-over transient, which puts about -0.3 dB into
        the 500 Hz bin and 3 to 11 uV into the offset.
      - moderate
-     - Every measurement window opens at least 1 ms after done, except the offset window, which
-       opens 0.5 ms after done, where the measured ring is below 0.6 uV at the input.
-     - The amp, step and offset benches in CI; the inject bench, which reads back a known 20 uV,
-       through make inject outside CI.
+     - The amp, offset and handover windows open 0.5 ms after done and the step comes 0.39 ms
+       after done (0.35 ms at the latest, or the post script fails). Run now leads cal by 100 us,
+       so the ring stays within 0.5 uV at the input from 450 us after done at ss_1v62_0c in eight
+       mismatch samples (row 30).
+     - The amp, step, offset and handover benches in CI, the project's row offset_settle (row 30);
+       the inject bench, which reads back a known 20 uV, through make inject outside CI.
    * - 7
      - The noise budget left out flicker noise at 40 kHz, which brings the estimate to 55 to
        58 nV/rtHz at ff_1v98_70c.
@@ -66,8 +69,10 @@ Where no run covers a row yet, the last column says so.
    * - 8
      - The CI schedule did not add up, and the model bench repeated a full gain transient per corner.
      - moderate
-     - The model bench holds calibration off and runs one signal period.
-     - CI prints its wall time. The model bench is not built yet.
+     - The model bench holds calibration off and runs one signal period. The CI benches are cut
+       to what their figures need (row 28).
+     - .ci/run prints its wall time, CPU time and the sum of accepted time points, and fails above
+       1.2 million. The model bench is not built yet.
    * - 9
      - The loop budget ignored stage 2's finite gain; with A2 = 30 the network lowers Q to about
        0.57 at ff_1v98_70c.
@@ -78,10 +83,9 @@ Where no run covers a row yet, the last column says so.
      - The default reltol of 1e-3 allows about 0.9 mV of error per output node against a 2 mV
        output-referred offset budget.
      - minor
-     - reltol = 1e-4 in the inject and filter benches and 3e-4 in the offset bench, where two
-       mismatch samples at tt_1v80_27c moved by at most 0.03 uV from 1e-4. The others run at 1e-3 to
-       fit CI's time, after the gain from the source at tt_1v80_27c read 39.715 dB at 1e-4 and
-       39.749 dB at 1e-3.
+     - reltol = 1e-4 in the inject and filter benches. The CI benches run at 1e-3 (row 28), after
+       the gain from the source at tt_1v80_27c read 39.715 dB at 1e-4 and 39.749 dB at 1e-3, and
+       the offset of two mismatch samples there moved by at most 0.03 uV from 1e-4 to 3e-4.
      - The inject bench through make inject, which read 19.3 uV back at tt_1v80_27c.
    * - 11
      - The plan called gm1/I proportional to absolute temperature; it is the DAC span I_FS/gm1.
@@ -151,15 +155,24 @@ Where no run covers a row yet, the last column says so.
        inside the phi2/phi3 and phi4/phi1 gaps.
      - The rows filter_gap (20 to 50 ns) and chop_margin (at least 0 ns) at every corner and in make
        crossings. With one inverter after the RC the gap read 17.9 to 49.3 ns over the crossings.
-       The RC now hangs on clkb and two inverters follow it, and make crossings reads 26.7 to
-       45.1 ns on the extracted core (runs/crossings.txt).
+       The RC now hangs on clkb and two inverters follow it, and make crossings read 26.7 to
+       45.1 ns (its record, Alpnull README, Results). The chopper clocks now move only while every
+       phase is low (row 31).
    * - 21
-     - The comparator block bench fails at every corner: at an input common mode of 0.625 or 0.7 V
-       the decisions do not follow the 1 mV input, and node a sits at 0.55 to 0.63 V in calibration.
-       With 10 mV at 0.625 V every decision is right, which is a few microvolts at the OTA input.
+     - The comparator block bench failed at every corner: at an input common mode of 0.625 or 0.7 V
+       the decisions did not follow the 1 mV input, while node a sits at 0.553 to 0.624 V (vrep) in
+       calibration. The circuit was not the cause: under ngspice's own step control the latch
+       flipped or stalled, and with steps forced to 10 ps every decision was right.
      - minor
-     - Not fixed yet.
-     - make blocks and make crossings; listed in signoff/pending.
+     - The bench takes each corner's vrep from the bias cell, drives node a through a model of the
+       calibrate-mode OTA output, and decides 30 mV after 400 mV of the opposite sign, the smallest
+       input the calibration needs (63 mV over three sigma of the comparator offset, Design notes,
+       Comparator decisions at a high input common mode), with 50 ps steps forced for 100 ns from
+       each decision edge.
+     - The comparator block bench at the three corners and the five crossings, every decision right
+       (Design notes, Comparator decisions at a high input common mode; the make crossings record
+       of the README predates the new bench), and 30 mismatch samples at tt_1v80_27c through make
+       cmpmc.
    * - 22
      - The residual row passes with the trim stuck at its reset code, because the offsets before
        trim of the eight samples lie between -0.75 and -0.05 mV, inside the half step of code 100000.
@@ -210,5 +223,87 @@ Where no run covers a row yet, the last column says so.
      - The layout now draws the transistor phase generator of the schematic, and the standard-cell
        generator with its clock gate is gone. npath has its layout in the amplifier's configuration,
        so every whole-circuit bench simulates the extracted core.
-     - Every whole-circuit row in CI, on the extracted core (doc/design_notes.rst, Amplifier offset
-       with the drawn core).
+     - Every whole-circuit row in CI, on the extracted core (Design notes, Amplifier offset with
+       the drawn core).
+   * - 28
+     - CI summed about 2.7 million accepted time points and took 5,696 s of its 7,200 s at 319b887;
+       on a machine three times slower, or with two cores, it would not finish.
+     - serious
+     - The controller at a 100 ns timescale and xtrtol 7 in every deck with the d_cosim controller,
+       reltol 1e-3 in every CI bench but the filter, waits and windows sized to their figures (a
+       100 us bias wait, run leading cal by 100 us, one 500 Hz period in the amp bench, the step
+       0.39 ms after done), the filter bench at trtol 7. The maximum step stays 200 ns (row 29).
+       Each figure was checked at one corner against the earlier settings (Design notes,
+       Whole-circuit benches within the CI budget); a trtol 1 baseline of each bench on the final
+       circuit was not run.
+     - .ci/run sums the accepted time points of every ngspice run and fails above 1.2 million,
+       printing the sum beside its wall and CPU time (Alpnull README, Simulation cost).
+   * - 29
+     - At trtol 7 a counter latch of the phase generator flipped in one long time step as the blank
+       pulse ended, and the counter skipped a phase: 2 and 3 faults in the amp bench at ss_1v62_0c
+       and ff_1v98_70c, up to 8 in a mismatch sample. A 1 us maximum step put 11 to 13 faults into
+       the offset bench at ss_1v62_0c.
+     - serious
+     - 64 fF MIM on each of the eight latch nodes, with q1 buffered into the next master, and the
+       200 ns maximum step kept (with the capacitors a 1 us step still counted 18 and 21 faults in
+       the amp bench at ss_1v62_0c and ff_1v98_70c).
+     - The project's rows phase_order_amp, phase_order_offset (eight samples at every corner),
+       phase_order_handover and phase_order_step, each a count of phase faults that must be zero,
+       in CI at every corner.
+   * - 30
+     - The offset window sat on the tail of the hand-over: in eleven samples at ss_1v62_0c the
+       chop-period means still moved by 0.5 to 2.1 uV across the window. The tail is the closed
+       loop's own pole pair (about 110 us, 2 kHz), kicked by the network capacitors, which float
+       while every phase is off, and by the stage-2 gates clamped at vrep.
+     - moderate
+     - Run rises 16 cycles before cal falls; while run leads cal the output chopper runs into
+       stage 2 with each stage-2 gate tied to its drain. Eight samples at ss_1v62_0c then stay
+       within 0.5 uV of their final values from 250 to 450 us after done, against 450 to 700 us.
+       The handover bench at ss_1v62_0c without mismatch still sits on its ring (8.4 to 6.8 uV
+       across the window), inside its 20 uV row.
+     - The project's row offset_settle (spread of the last five chop-period means of the offset
+       window, at most 2 uV, a tenth of amp_offset's margin) on eight samples at every corner in CI.
+   * - 31
+     - cksb and ckob changed 0.5 ns after phi2 and phi4 fell at ff_1v98_70c and at two crossings,
+       a race that gate delays alone decided, worth about 1e-4 of a phase's charge on the wrong
+       capacitor.
+     - minor
+     - Since the generator was redrawn for row 29, the chopper clock latches take their set inputs
+       only while blank is high and every phase is low.
+     - The row chop_margin at every corner in CI; the filter bench read 5.3 to 13.2 ns over the five
+       crossings on the schematic (Design notes, Chopper clocks that raced the phase edges).
+   * - 32
+     - With the stage-2 output short removed, gp - gn held -11.8 mV after done at ff_1v98_70c, and
+       the handover row saw it only through the tail.
+     - moderate
+     - The handover bench prints gp - gn averaged over the whole chop periods of its window. A copy
+       of 319b887 without the short read -11.43 mV; with the lead of row 30 the same change reads
+       0.18 mV, because the reset switches stay closed while stage 2 is tied gate to drain.
+     - The project's row handover_ota_input (within 0.8 mV, the residual row's bound) at every
+       corner in CI.
+   * - 33
+     - signoff judged the rejection row on the schematic, because npath's filter bench held the
+       undrawn chopper and bias cells.
+     - moderate
+     - The chopper is drawn with its four switches mirrored and has its layout in both
+       configurations. npath's filter bench takes its reference from a 0.65 V source through
+       56 kOhm, the bias cell's largest output resistance at vrep, with drawn choppers on the clock
+       outputs. The chopper has a configuration of its own with its on-resistance at 0.65 V.
+     - The rejection row of signoff/npath.toml on the extracted core at every corner, the ron row of
+       signoff/chopper.toml, and the planted fault chopper_long_switch, in CI.
+   * - 34
+     - The records of make cmstep and make inject came from earlier circuits. The reading put the
+       OTA tail source near triode at ff_1v98_70c after the common-mode step (gate common mode
+       0.619 V against a tail Vds of about 0.13 V and a Vdsat of 0.145 V).
+     - moderate
+     - Both reran on the present circuit; the cmstep bench also prints the lowest drain voltage of
+       the tail source after the step (tail_vds_min_v). At ff_1v98_70c it read 0.190 V with the
+       gate common mode at 0.619 V, above the reading's Vdsat of about 0.145 V; no circuit change.
+     - make cmstep (gain 40.06 to 40.16 dB at the three corners) and make inject (19.31 uV read
+       back), recorded in the README's table of records.
+   * - 35
+     - Row 6 said that the amp window opens at least 1 ms after done, while the amp post script
+       opened it 0.5 ms after done.
+     - minor
+     - Row 6 gives the windows as the post scripts open them.
+     - Row 6.

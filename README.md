@@ -20,34 +20,36 @@ with 1.8 V devices, and the top level is hand-written SPICE.
 
 ## Results
 
-Run E is `.ci/run` on a clean clone of commit c76cbe8 on this machine, with an empty HOME: 5709 s
-of wall time and 736 CPU minutes. Its two sign-offs ended SIGNOFF OPEN, with every miss in
-`signoff/pending`. The table below is generated from the values.csv that both `signoff run`s
+Run G is `.ci/run` on a clean clone of commit e5b7e26 on this machine, with an empty HOME: 1,386 s
+of wall time, 170 CPU minutes and 1,189,324 accepted time points. The chopper's and the drawn
+core's sign-offs ended SIGNOFF PASS, and the amplifier's SIGNOFF OPEN, with every miss in
+`signoff/pending`. The table below is generated from the values.csv that the three `signoff run`s
 left. Each cell is the least and greatest value at a corner over all its values there: the eight
 mismatch samples of the offset, cal and ripple rows, the four inserted offsets of cal_insert, the
 two loops of cmfb. In the Netlist column, schematic means the leaf cells as transistors with
-estimated wire loads on the top-level nets, and "with npath extracted" marks the rows whose bench
-holds the four-path core, which every such bench simulates from its extracted layout (Drawn core,
-below). signoff itself names these rows schematic, because the other cells are not drawn. The
-last row is the drawn core's own run of `signoff/npath.toml`. The model and logic rows are not
+estimated wire loads on the top-level nets, and "with chopper, npath extracted" marks the rows
+whose bench holds the drawn cells, which every such bench simulates from their extracted layout
+(Drawn core, below); signoff itself names these rows schematic, because the other cells are not
+drawn. "configured" marks the rows of the filter bench in the amplifier's configuration, and the
+last two rows are the drawn core's and the chopper's own runs. The model and logic rows are not
 built and read "not run".
 
 | Row | Limit | Unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | Netlist |
 |---|---|---|---|---|---|---|
-| gain_typ | 39.7 to 40.3 | dB | 40.12 | not judged | not judged | schematic with npath extracted |
-| gain | 39.5 to 40.5 | dB | 40.12 | 40.17 | 40.08 | schematic with npath extracted |
-| amp_offset | -20 to 20 | uV | -1.862 to 1.25 (8 values) | -2.223 to 1.726 (8 values) | -1.809 to 0.8879 (8 values) | schematic with npath extracted |
-| ota_residual | -0.8 to 0.8 | mV | -0.2324 to 0.3211 (8 values) | -0.2112 to 0.2811 (8 values) | -0.2645 to 0.3784 (8 values) | schematic with npath extracted |
-| rejection | at least 25 | dB | 36.16 | 35.54 | 34.25 | schematic with npath extracted |
-| noise | at most 60 | nV/rtHz | 43.79 | 40.5 | 49.73 | schematic with npath extracted |
-| cal_time | 0 to 2 | ms | 0.4963 | 0.4963 | 0.4963 | schematic with npath extracted |
-| supply | 0 to 80 | uA | 22.06 | not judged | not judged | schematic with npath extracted |
-| ripple | at most 5 (stretch) | mVpp | 0.05739 to 0.4198 (8 values) | 0.06676 to 0.3689 (8 values) | 0.0567 to 0.4755 (8 values) | schematic with npath extracted |
+| gain_typ | 39.7 to 40.3 | dB | 40.12 | not judged | not judged | schematic with chopper, npath extracted |
+| gain | 39.5 to 40.5 | dB | 40.12 | 40.17 | 40.07 | schematic with chopper, npath extracted |
+| amp_offset | -20 to 20 | uV | -0.621 to 1.081 (8 values) | -0.6015 to 1.352 (8 values) | -0.6739 to 1.204 (8 values) | schematic with chopper, npath extracted |
+| ota_residual | -0.8 to 0.8 | mV | -0.2324 to 0.3211 (8 values) | -0.2112 to 0.2811 (8 values) | -0.2645 to 0.3784 (8 values) | schematic with chopper, npath extracted |
+| rejection | at least 25 | dB | 36.05 | 35.06 | 34.2 | configured |
+| noise | at most 60 | nV/rtHz | 43.77 | 40.48 | 49.71 | schematic with chopper, npath extracted |
+| cal_time | 0 to 2 | ms | 0.4963 | 0.4963 | 0.4963 | schematic with chopper, npath extracted |
+| supply | 0 to 80 | uA | 22.13 | not judged | not judged | schematic with chopper, npath extracted |
+| ripple | at most 5 (stretch) | mVpp | 0.06372 to 0.2307 (8 values) | 0.05997 to 0.1815 (8 values) | 0.03724 to 0.3437 (8 values) | schematic with chopper, npath extracted |
 | cmrr | at least 90 (stretch) | dB | not run | not run | not run | none |
-| ota_pretrim | -16 to 16 (stretch) | mV | -0.4038 to 0.2447 (8 values) | -0.3898 to 0.2402 (8 values) | -0.4155 to 0.248 (8 values) | schematic with npath extracted |
-| overshoot | 0 to 15 | % | 8.559 | 11.35 | 5.4 | schematic with npath extracted |
+| ota_pretrim | -16 to 16 (stretch) | mV | -0.4037 to 0.2447 (8 values) | -0.3898 to 0.2402 (8 values) | -0.4154 to 0.248 (8 values) | schematic with chopper, npath extracted |
+| overshoot | 0 to 15 | % | 8.622 | 11.52 | 6.26 | schematic with chopper, npath extracted |
 | cmfb_margin | at least 45 | deg | 85.28 to 85.76 (2 values) | 84.83 to 86.23 (2 values) | 84.35 to 86.14 (2 values) | schematic |
-| startup | 0 to 200 | us | 37.5 | 43.75 | 31.25 | schematic with npath extracted |
+| startup | 0 to 200 | us | 37.5 | 43.75 | 31.25 | schematic with chopper, npath extracted |
 | model_gain | -0.2 to 0.2 | dB | not run | not run | not run | none |
 | rtl_bench | 0 to 0 |  | not run | not judged | not judged | none |
 | rtl_reset | 0 to 0 |  | not run | not judged | not judged | none |
@@ -56,29 +58,36 @@ built and read "not run".
 | hold_slow | at least 0 | ns | not run | not judged | not judged | none |
 | setup_fast | at least 0 | ns | not run | not judged | not judged | none |
 | hold_fast | at least 0 | ns | not run | not judged | not judged | none |
-| handover_offset | -20 to 20 | uV | -3.912 | 9.497 | -15.55 | schematic with npath extracted |
-| cal_inserted_residual | -0.8 to 0.8 | mV | -0.2431 to 0.105 (4 values) | -0.2633 to 0.2633 (4 values) | -0.3472 to 0.03541 (4 values) | schematic with npath extracted |
-| cal_inserted_pretrim | -1 to 1 | mV | -0.04835 to 0.05211 (4 values) | -0.04465 to 0.05275 (4 values) | -0.09601 to 0.09831 (4 values) | schematic with npath extracted |
-| step_gain | 95 to 105 | V/V | 97.56 | 97.1 | 97.98 | schematic with npath extracted |
-| startup_ota_cm | -20 to 20 | mV | 3.846 | 4.154 | 4.209 | schematic with npath extracted |
-| startup_out_cm | -20 to 20 | mV | 13.09 | 10.52 | 15.23 | schematic with npath extracted |
-| startup_vcm | 0.85 to 1.15 | V | 1.005 | 1.079 | 0.9137 | schematic with npath extracted |
-| startup_gates | -5 to 5 | mV | -2.001e-06 | -7.996e-06 | 9.965e-08 | schematic with npath extracted |
+| offset_settle | at most 2 | uV | 0.006657 to 0.08196 (8 values) | 0.02661 to 0.2023 (8 values) | 0.006657 to 0.07463 (8 values) | schematic with chopper, npath extracted |
+| handover_offset | -20 to 20 | uV | -3.72 | 7.615 | -15.48 | schematic with chopper, npath extracted |
+| handover_ota_input | -0.8 to 0.8 | mV | -0.04379 | 0.09086 | 0.1288 | schematic with chopper, npath extracted |
+| cal_inserted_residual | -0.8 to 0.8 | mV | -0.2431 to 0.105 (4 values) | -0.2633 to 0.2633 (4 values) | -0.3472 to 0.03541 (4 values) | schematic with chopper, npath extracted |
+| cal_inserted_pretrim | -1 to 1 | mV | -0.04913 to 0.05291 (4 values) | -0.04543 to 0.05353 (4 values) | -0.09656 to 0.0991 (4 values) | schematic with chopper, npath extracted |
+| step_gain | 95 to 105 | V/V | 97.6 | 97.17 | 97.23 | schematic with chopper, npath extracted |
+| phase_order_amp | 0 to 0 |  | 0 | 0 | 0 | schematic with chopper, npath extracted |
+| phase_order_offset | 0 to 0 |  | 0 (8 values) | 0 (8 values) | 0 (8 values) | schematic with chopper, npath extracted |
+| phase_order_handover | 0 to 0 |  | 0 | 0 | 0 | schematic with chopper, npath extracted |
+| phase_order_step | 0 to 0 |  | 0 | 0 | 0 | schematic with chopper, npath extracted |
+| startup_ota_cm | -20 to 20 | mV | 3.846 | 4.154 | 4.209 | schematic with chopper, npath extracted |
+| startup_out_cm | -20 to 20 | mV | 13.09 | 10.52 | 15.23 | schematic with chopper, npath extracted |
+| startup_vcm | 0.85 to 1.15 | V | 1.005 | 1.079 | 0.9137 | schematic with chopper, npath extracted |
+| startup_gates | -5 to 5 | mV | -2e-06 | -7.998e-06 | 9.986e-08 | schematic with chopper, npath extracted |
 | cmfb_dc_gain | at least 20 | dB | 39.36 to 61.9 (2 values) | 38.95 to 62.74 (2 values) | 39.44 to 57.37 (2 values) | schematic |
-| dac_span | at least 16 | mV | 19.73 | 18.06 | 22.25 | schematic with npath extracted |
-| filter_gap | 20 to 50 | ns | 35.1 | 46.7 | 27.3 | schematic with npath extracted |
-| chop_margin | at least 0 | ns | 0.7 | 1.4 | 0.5 | schematic with npath extracted |
-| chopper_ron_in | at most 2000 | ohm | 452.3 | 676.4 | 372.3 | schematic |
-| chopper_ron_fb | at most 2000 | ohm | 589.8 | 1643 | 411.3 | schematic |
-| chopper_ron_out | at most 2000 | ohm | 585.7 | 1591 | 410.5 | schematic |
-| chopper_ron_in_low | at most 2000 | ohm | 378.7 | 482.2 | 334.4 | schematic |
-| chopper_ron_in_high | at most 2000 | ohm | 594.1 | 1330 | 431.5 | schematic |
-| rejection | at least 25 | dB | 36.16 | 35.54 | 34.25 | schematic with npath extracted |
+| dac_span | at least 16 | mV | 19.73 | 18.06 | 22.25 | schematic with chopper, npath extracted |
+| filter_gap | 20 to 50 | ns | 35.4 | 47.1 | 27.6 | configured |
+| chop_margin | at least 0 | ns | 8 | 14.1 | 5.4 | configured |
+| chopper_ron_in | at most 2000 | ohm | 405 | 629.1 | 325 | schematic with chopper extracted |
+| chopper_ron_fb | at most 2000 | ohm | 542.5 | 1596 | 364 | schematic with chopper extracted |
+| chopper_ron_out | at most 2000 | ohm | 538.4 | 1544 | 363.2 | schematic with chopper extracted |
+| chopper_ron_in_low | at most 2000 | ohm | 331.4 | 434.9 | 287.1 | schematic with chopper extracted |
+| chopper_ron_in_high | at most 2000 | ohm | 546.8 | 1283 | 384.2 | schematic with chopper extracted |
+| rejection | at least 25 | dB | 36.05 | 35.06 | 34.2 | layout |
+| ron | at most 2000 | ohm | 628.1 | 1952 | 412 | layout |
 
-Generated by scripts/results_table.py from the values.csv of Run E.
+Generated by scripts/results_table.py from the values.csv of Run G.
 
 The cal_insert bench puts a known offset in series with the OTA inputs during calibration, so
-that the trim must move far from its reset code. The residuals and codes below are run E's. The
+that the trim must move far from its reset code. The residuals and codes below are run G's. The
 residual must stay within 0.8 mV, and the offset read before trim less the inserted one within
 1 mV, which shows that the insert reached the OTA with its sign.
 
@@ -96,50 +105,53 @@ Records kept outside CI, each in `runs/` with its exit status:
 | Record | Circuit | Result |
 |---|---|---|
 | `make mc` (runs/mc_tt_1v80_27c.txt) | commit c76cbe8, extracted core | 30 samples at tt_1v80_27c: amp_offset -1.86 to 2.23 uV, ripple 0.057 to 0.50 mVpp, ota_residual -0.271 to 0.321 mV, offset before trim -0.888 to 0.561 mV, codes 30 to 32 |
-| `make crossings` (runs/crossings.txt) | commit c76cbe8, extracted core | every block bench at five range crossings; filter_gap 26.7 to 45.1 ns, rejection 32.0 to 37.7 dB; the earlier comparator block bench fails at four crossings |
+| `make crossings` (runs/crossings.txt) | commit c76cbe8, extracted core, not rerun | every block bench at five range crossings; filter_gap 26.7 to 45.1 ns, rejection 32.0 to 37.7 dB; the earlier comparator block bench fails at four crossings. The present comparator bench passes there, and the filter bench of the present generator reads chop_margin 5.3 to 13.2 ns there (Design notes, Comparator decisions at a high input common mode, and Chopper clocks that raced the phase edges); neither run is in this record |
 | `make cmpmc` (runs/cmpmc_tt_1v80_27c.txt) | comparator cell of 319b887, block benches | 30 samples at tt_1v80_27c: every decision right at 30 mV, offset -19.1 to 24.1 mV (sigma 11 mV) |
-| `make cmstep` (runs/cmstep.txt) | transistor phase generator, made in the earlier work on this issue, not rerun | gain 40.06 to 40.16 dB at 0.6 V and at 0.3 V common mode at the three corners |
-| `make inject` (runs/inject_tt_1v80_27c.txt) | an earlier circuit, not rerun | 19.3 uV read back from a known 20 uV input at tt_1v80_27c |
+| `make cmstep` (runs/cmstep.txt) | commit 39126a4, extracted core and chopper, trtol 7 | gain 40.06 to 40.16 dB at 0.3 V common mode and after the return at the three corners; lowest OTA gate common mode 0.619 V and lowest tail drain voltage 0.190 V at ff_1v98_70c, against a tail Vdsat of about 0.145 V |
+| `make inject` (runs/inject_tt_1v80_27c.txt) | commit 39126a4, extracted core and chopper, trtol 1 and reltol 1e-4 | 19.31 uV read back from a known 20 uV input at tt_1v80_27c |
 
 The model rows, the logic's flow rows and two planted faults are not built yet. `signoff/pending`
 lists each with its reason.
 
 ## Simulation cost
 
-Each bench log (`run.log` of each run) ends with ngspice's `rusage all`, which gives the time
-points and the CPU time of the analysis, and `.ci/run` prints its wall time and its CPU time (user
-plus system of itself and its children). The figures below are run E's (Results), with eight to
-nine ngspice runs at a time on the eight cores, from the "Accepted timepoints" and "Total analysis
-time" of each run log.
+CI's budget is counted, not timed: at most 1.2 million accepted time points summed over every
+ngspice run of `.ci/run`. `.ci/run` sums the "Accepted timepoints" of the `rusage all` at the end
+of every ngspice run log (`scripts/timepoints.tcl`), prints the sum on its last line beside its
+wall and CPU time, and fails above the budget or on a run log without the count. The table is run
+G's (Results), by bench folder of `build/signoff/`.
 
-| Bench | Runs in CI | Time points per run | CPU per run (s) | CPU in CI (min) |
-|---|---|---|---|---|
-| amp | 3 | 187,378 | 3300 to 3361 | 166.7 |
-| cal | 24 | 13,092 | 127 to 202 | 64.0 |
-| cal_insert | 12 | 13,085 | 121 to 189 | 32.0 |
-| dacspan | 3 | DC sweep | 13 to 20 | 0.9 |
-| filter | 3 | | 210 to 248 | 11.5 |
-| handover | 3 | 53,322 | 826 to 845 | 41.8 |
-| noise | 3 | AC and noise | 3 to 5 | 0.2 |
-| offset | 24 | 53,334 | 806 to 1019 | 352.1 |
-| startup | 3 | | 38 to 48 | 2.1 |
-| step | 3 | 77,131 | 1221 to 1251 | 62.0 |
+| Bench folder | Runs in CI | Accepted time points a run | Accepted time points in all |
+|---|---|---|---|
+| alpnull/faults/chopper_long_switch/run/spec/chopper | 3 | 0 (DC, AC or noise only) | 0 |
+| alpnull/spec/amp | 3 | 62,618 to 63,190 | 188,872 |
+| alpnull/spec/cal | 24 | 4,512 to 5,413 | 116,616 |
+| alpnull/spec/cal_insert | 12 | 4,650 to 4,958 | 58,216 |
+| alpnull/spec/chopper | 3 | 0 (DC, AC or noise only) | 0 |
+| alpnull/spec/cmfb | 3 | 0 (DC, AC or noise only) | 0 |
+| alpnull/spec/dacspan | 3 | 2,027 to 2,029 | 6,084 |
+| alpnull/spec/filter | 3 | 11,276 to 11,847 | 34,547 |
+| alpnull/spec/handover | 3 | 22,955 to 23,266 | 69,486 |
+| alpnull/spec/noise | 3 | 0 (DC, AC or noise only) | 0 |
+| alpnull/spec/offset | 24 | 22,433 to 23,490 | 555,299 |
+| alpnull/spec/startup | 3 | 4,351 to 4,473 | 13,286 |
+| alpnull/spec/step | 3 | 37,143 to 37,655 | 112,371 |
+| chopper/faults/chopper_long_switch/run/spec/ron | 3 | 0 (DC, AC or noise only) | 0 |
+| chopper/spec/ron | 3 | 0 (DC, AC or noise only) | 0 |
+| npath/spec/filter | 3 | 11,276 to 11,847 | 34,547 |
+| all | | | 1,189,324 |
 
-Run E took 5709 s of wall time and 736 CPU minutes, far outside CI's budget of 30 minutes and
-200 CPU minutes, so the budget is not met on this machine. The extracted core adds 11 to 17 % of
-time points to the whole-circuit benches against run D, the clean-clone CI run of 1130e4b
-(offset 47,927 to 53,334 a run), and its coupling capacitance makes each point dearer. The cal bench now starts its controller at 62.5 us
-instead of 200 us and has 16 % fewer points. The rest of the cost is the machine's: ee5e403,
-whose amplifier benches and circuits equal those of run D, landed in 1,267 s on CI's machine,
-while 1de6246 took 4,506 s there and run D 4,447 s here (doc/design_notes.rst, CI four times
-slower on the same benches).
-
-Run mode costs about 70 time points per microsecond at reltol 1e-4 and about 30 at 1e-3, against
-about 23 and 13 in calibrate mode, so the time a bench spends after done sets its cost. Run rises
-100 us before done. The offset window opens 0.5 ms after done and lasts ten chop periods. From done
-on, the chop-period means of the output stay within 0.5 uV at the input of their final values after
-325 us at tt_1v80_27c without mismatch and after 450 us at ss_1v62_0c in eight mismatch samples
-(Design notes, Slow settling after the hand-over).
+Run G took 1,386 s of wall time and 170 CPU minutes on this machine with eight cores, against
+5,709 s and 736 CPU minutes for run E (about 2.7 million points). The cuts that brought the sum
+down, and what each was checked against, are in the design notes (Whole-circuit benches within
+the CI budget): the controller at a 100 ns timescale and trtol 7 in every deck with the d_cosim
+controller, reltol 1e-3 in every CI bench but the filter, a 100 us bias wait, run leading cal by
+100 us so that the windows open 0.5 ms after done, one 500 Hz period in the amp bench, the step
+0.39 ms after done, and the filter bench at trtol 7. Every whole-circuit bench keeps a 200 ns
+maximum step, and each counts the phase generator's faults after done in a row of its own
+(phase_order_amp, phase_order_offset, phase_order_handover, phase_order_step). The cal bench
+forces 2 ns steps around each comparator decision. Records of linearity and spectra (make inject)
+keep trtol 1.
 
 ## Drawn core
 
@@ -151,17 +163,20 @@ the same neighbours. The eight path switches sit in one row above the array, wit
 mirrored by the an switches and each phase line fed down the axis. Each side of R_S is ten
 res_high_po segments of 25 kOhm, and the two sides are interleaved in one row of 22 segments with
 a dummy at each end, tied to vss. The phase generator is the transistor circuit of
-`xschem/npath.sch`. Its 100 transistors stand in one NMOS row and one PMOS row on either side of a
-channel of 17 metal 3 tracks, one gate column each, and the delay resistor and capacitor sit at
-the end of the row.
+`xschem/npath.sch`. Its 120 transistors stand in one NMOS row and one PMOS row on either side of a
+channel of 19 metal 3 tracks, one gate column each, and the delay resistor and capacitor sit at
+the end of the row. Eight MIM capacitors of 64 fF, one on each latch node of the counter, stand in
+a row under the flip-flops, so that no latch can flip within one long time step (Design notes,
+Counter latches that flipped at the end of blank under trtol 7). The chopper clocks change only
+while the blanking pulse is high and every phase is low.
 
 | Item | Value |
 |---|---|
-| Area | 126,667 um2 (about 290 by 440 um) |
-| Transistors | 108 (8 path switches, 100 in the phase generator) |
-| MIM units | 64 active and 36 dummy, plus the delay capacitor |
+| Area | 127,139 um2 (about 290 by 440 um) |
+| Transistors | 128 (8 path switches, 120 in the phase generator) |
+| MIM units | 64 active and 36 dummy, plus the delay capacitor and 8 latch capacitors of 5.5 by 5.5 um |
 | R_S segments | 20 active and 2 dummy |
-| Extracted wiring capacitance | 5.38 pF |
+| Extracted wiring capacitance | 5.55 pF |
 
 ![Layout of npath](doc/npath_layout.png)
 
@@ -180,7 +195,7 @@ netlists. Its reference comes from a 0.65 V source, above every vrep of the bias
 0.624 V over the corners and crossings), through 56 kOhm, the largest output resistance of the
 bias cell at vrep over the three corners (`benches/bias_rout.sp`, a test current into vrep with
 the sinks into PMOS diodes and 2 pF on vrep). The drawn chopper loads each of the core's clock
-outputs. The row read 36.08, 35.13 and 34.22 dB at tt_1v80_27c, ss_1v62_0c and ff_1v98_70c.
+outputs. The row read 36.05, 35.06 and 34.20 dB at tt_1v80_27c, ss_1v62_0c and ff_1v98_70c in run G.
 
 ### Chopper
 
@@ -234,7 +249,7 @@ that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make typ` | Runs the whole amplifier at tt_1v80_27c (calibration, then gain over two 500 Hz periods from 0.5 ms after done) and prints `gain_db`. |
+| `make typ` | Runs the whole amplifier at tt_1v80_27c (calibration, then gain over one 500 Hz period from 0.5 ms after done) and prints `gain_db`. |
 | `make check` | Runs the tcltest tests and the controller testbench, draws the core and the chopper, runs `signoff run signoff/chopper.toml`, then `signoff run signoff/alpnull.toml` on every bench at every corner and, beside it, `signoff run signoff/npath.toml` on the drawn core. This is the test command of CI. |
 | `make layout` | Draws npath and the chopper in Magic from `layout/npath.tcl` and `layout/chopper.tcl` into `build/layout/npath.gds` and `build/layout/chopper.gds`. |
 | `make extract` | Runs `signoff run signoff/chopper.toml` and `signoff run signoff/npath.toml` on the drawn cells. |
@@ -259,7 +274,7 @@ controller for ngspice's `d_cosim`.
 | `inputnet` | xschem leaf | Cin (101 units of 10 x 10 um MIM), Cfb (1 unit), PMOS pseudo-resistors, reset switches, input short |
 | `ota` | xschem leaf | folded cascode with an NMOS input pair of 400 um2 per device and continuous-time CMFB to vrep |
 | `trimdac` | xschem leaf | 6-bit binary-weighted current steering into the OTA folding nodes, half-step source |
-| `npath` | xschem leaf, drawn | R_S of 250 kOhm per side, two 40 pF floating MIM capacitors, eight switches and the phase generator with one RC non-overlap |
+| `npath` | xschem leaf, drawn | R_S of 250 kOhm per side, two 40 pF floating MIM capacitors, eight switches and the phase generator with one RC non-overlap, 64 fF on each counter latch node and chopper clocks that move only between phases |
 | `stage2` | xschem leaf | NMOS common-source Miller stage with 30 pF per side, 5 pF across the outputs, CMFB to vocm, gate clamps and output short in calibration, gate-to-drain ties while run leads cal |
 | `comparator` | xschem leaf | StrongARM with SR latch |
 | `bias` | xschem leaf | bias current sinks, vcm, vrep and vocm |
