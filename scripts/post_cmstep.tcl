@@ -21,7 +21,7 @@ measure::report gain_back_db [measure::gain_db $times $input $output 500 [expr {
 set gate [lsort -real [lindex [measure::window $times [measure::column $table gate_cm] $down [lindex $times end]] 1]]
 measure::report gate_cm_min_v [lindex $gate 0]
 
-# Report the lowest drain voltage of the OTA's tail source after the first step, which its
-# saturation voltage (about 0.145 V at ff_1v98_70c) must stay under
+# Report the lowest drain voltage of the OTA's tail source after the first step, which must stay
+# above its saturation voltage (about 0.145 V at ff_1v98_70c)
 set tail [lsort -real [lindex [measure::window $times [measure::column $table v(xdut.xota.tail)] $down [lindex $times end]] 1]]
 measure::report tail_vds_min_v [lindex $tail 0]
