@@ -270,9 +270,74 @@ Whole-circuit benches within the CI budget
    * The filter bench runs at trtol 7, which read the same rejection within 0.01 dB and the same
      gaps as trtol 1 at the three corners and the five crossings, in 42 % fewer points.
 
-   Not done: a trtol 1 baseline of every whole-circuit bench on the final circuit at one corner.
-   The comparisons above were made on the circuits of their time (cal after the hand-over lead,
-   the amp periods on the final circuit, the gain and offset trials on the circuit of the review).
+   On the final circuit (commit efba2a8), each whole-circuit bench was run at tt_1v80_27c with its
+   CI deck and with a baseline copy: trtol 1, both controller modules at a 1 ps precision, reltol
+   3e-4 in the offset and handover benches, and a 100 ns maximum step in the cal bench. Every
+   figure moved by less than a tenth of its margin, and no run had a phase fault. These copies
+   and their configuration stayed in build/ and are not committed.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Figure
+        - CI settings
+        - Baseline
+        - Points a run (CI, baseline)
+      * - amp
+        - gain_db, gain_source_db, supply_ua, cal_time_ms
+        - 40.120 dB, 39.848 dB, 22.131 uA, 0.4963 ms
+        - 40.126 dB, 39.848 dB, 22.143 uA, 0.4963 ms
+        - 63,064, 130,518
+      * - offset
+        - amp_offset_uv, ripple_mvpp, settle_uv without mismatch
+        - -0.075 uV, 0.238 mVpp, 0.016 uV
+        - -0.071 uV, 0.238 mVpp, 0.013 uV
+        - 23,264, 66,096
+      * - offset
+        - the same, mismatch samples 1 and 2 of CI
+        - 0.928 and 1.081 uV, 0.073 and 0.064 mVpp, 0.069 and 0.026 uV
+        - 1.023 and 1.142 uV, 0.075 and 0.060 mVpp, 0.058 and 0.029 uV
+        - 23,063 to 23,440, 65,783 to 66,097
+      * - handover
+        - amp_offset_uv, ota_input_mv
+        - -3.720 uV, -0.0438 mV
+        - -3.768 uV, -0.0438 mV
+        - 23,265, 66,083
+      * - step
+        - overshoot_pct, step_gain
+        - 8.623 %, 97.60
+        - 8.613 %, 97.60
+        - 37,655, 77,500
+      * - cal
+        - ota_pretrim_mv, ota_residual_mv, trim_code, eight samples
+        - the same to five digits in every sample (residuals -0.232 to 0.321 mV, codes 31 and 32)
+        -
+        - 4,847 to 5,355, 12,476 to 12,693
+      * - cal_insert
+        - the same at +16, -16, +5 and -12 mV
+        - the same to five digits (residuals 0.083, -0.083, -0.243 and 0.105 mV, codes 57, 6, 40 and 12)
+        -
+        - as cal
+      * - startup
+        - settle_us and the four common-mode figures
+        - 37.5 us, 1.0055 V, 3.8461 mV, 13.091 mV, -2.0 nV
+        - the same to five digits
+        - 4,473 (trtol 7), 5,518 (trtol 1)
+
+   The largest moves against a tenth of the margin are the gain (0.006 against 0.018 dB to the
+   typical row's 40.3 dB) and the offset of sample 1 (0.095 against 1.9 uV). The startup deck holds
+   no XSPICE device, so it has always run at ngspice's default trtol of 7 and no setting of it
+   changed. Its baseline copy set trtol 1. With the step at 1.2 ms, 0.69 ms after done, the step
+   bench at CI settings read 8.620 % and 97.58, so the hand-over ring under the 0.9 ms step moves
+   the settled gain by 0.02 against a tenth of the margin of 0.26.
+
+   The cal baseline found done one clock period later (525.0 against 518.8 us), and its copy had
+   to stop at 620 us. In the cal bench en rises 4 ns after a clock edge. At a 100 ns precision
+   the two events fall on the same tick, so the controller takes en on that edge, while at 1 ps it
+   takes en on the next. The shift moves no figure, because every step of the sequence moves with
+   it, but it shows that the 100 ns precision can move the controller by one clock when an input
+   changes within 100 ns of the clock.
 
 Comparator decisions in the cal bench at a 1 us step
    Run F, `.ci/run` on a clean clone of a60239d with every cut but this one, read ota_residual -0.75 to 0.74 mV at

@@ -233,9 +233,9 @@ Where no run covers a row yet, the last column says so.
        reltol 1e-3 in every CI bench but the filter, waits and windows sized to their figures (a
        100 us bias wait, run leading cal by 100 us, one 500 Hz period in the amp bench, the step
        0.39 ms after done), the filter bench at trtol 7. The maximum step stays 200 ns (row 29).
-       Each figure was checked at one corner against the earlier settings (Design notes,
-       Whole-circuit benches within the CI budget); a trtol 1 baseline of each bench on the final
-       circuit was not run.
+       On the final circuit every whole-circuit bench at tt_1v80_27c read each figure within a
+       tenth of its margin of a trtol 1 baseline with a 1 ps controller precision (Design notes,
+       Whole-circuit benches within the CI budget).
      - .ci/run sums the accepted time points of every ngspice run and fails above 1.2 million,
        printing the sum beside its wall and CPU time (Alpnull README, Simulation cost).
    * - 29
