@@ -17,11 +17,16 @@ if {[dict get $record done] + 0.9e-3 > $down} {
 measure::report gain_low_db [measure::gain_db $times $input $output 500 [expr {$down + 0.49e-3}] 1]
 measure::report gain_back_db [measure::gain_db $times $input $output 500 [expr {$up + 0.49e-3}] 1]
 
+# Find the lowest value of a column from the first step to the end
+proc lowest {column} {
+    global times table down
+    set window [measure::window $times [measure::column $table $column] $down [lindex $times end]]
+    return [tcl::mathfunc::min {*}[lindex $window 1]]
+}
+
 # Report the lowest OTA input common mode
-set gate [lsort -real [lindex [measure::window $times [measure::column $table gate_cm] $down [lindex $times end]] 1]]
-measure::report gate_cm_min_v [lindex $gate 0]
+measure::report gate_cm_min_v [lowest gate_cm]
 
 # Report the lowest drain voltage of the OTA's tail source after the first step, which must stay
 # above its saturation voltage (about 0.145 V at ff_1v98_70c)
-set tail [lsort -real [lindex [measure::window $times [measure::column $table v(xdut.xota.tail)] $down [lindex $times end]] 1]]
-measure::report tail_vds_min_v [lindex $tail 0]
+measure::report tail_vds_min_v [lowest v(xdut.xota.tail)]
