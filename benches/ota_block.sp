@@ -181,5 +181,6 @@ let z = abs(v(op) + v(on))
 let ota_rcm_kohm = $z_low / 1e3
 let ota_cm_pole_mhz = 1 / sqrt((z / $z_low)^2 - 1)
 print ota_rcm_kohm ota_cm_pole_mhz
+rusage all
 .endc
 .end

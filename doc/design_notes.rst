@@ -652,3 +652,38 @@ Comparator decisions that depended on the time step
 Schematic pin offsets
    The kit's PMOS symbols have their source at the top pin, so labels placed by the NMOS offsets
    swapped drain and source. The labels were placed again from the symbol files.
+
+Model and logic
+---------------
+
+Model loop of the wrong sign
+   The first model fed the chopped output back inverted, so the loop gave positive feedback and
+   the output railed within 0.1 ms. The stage-2 half circuit inverts, so the feedback chopper must
+   take the output with the input chopper's sign for the loop to null the gate. With the sign
+   mended, the model read 40.11 dB at the pins with parameters estimated by hand, against 40.12 dB
+   for the transistors in the amp bench.
+
+Transistor gain run started from the operating point
+   The model bench's first transistor run started with cal low and run high at time zero. The
+   operating point needed gmin stepping, the outputs started at -1.79 V and took 0.4 ms to leave
+   the rail, and the gain window saw an output 93 degrees late. The run now steps through reset
+   (20 us) and lead (100 us) as the controller does, with the trim held at mid-scale and no trial,
+   and opens its window 0.5 ms after cal falls, like the amp bench and the model run.
+
+White noise in calibration flipped the model's decisions
+   The model added the noise density over the bandwidth of its 25 ns step, about 90 uV rms at the
+   OTA input, also while calibrating. The comparator then decided at random near a code boundary,
+   and a sweep of 21 offsets ended one offset with a residual of 0.52 mV, outside the half step.
+   In the circuit the OTA's pole at node a limits that noise to a few microvolts. The model adds no
+   noise while cal is high, and the residuals of the sweep lie within -0.24 and 0.31 mV.
+
+Block decks wrote their records in the project's root
+   The model bench ran ngspice from the project's root, so the noise deck's list of contributors
+   and the transistor run's waveform landed there instead of in the run folder. The bench now runs
+   each deck from its run folder.
+
+Gap read outside the transient at ff_1v98_70c
+   The network deck read the phi1 to phi2 gap over 9 us, two clock edges. At ff_1v98_70c phi1 did
+   not fall within those 9 us, although the operating point before it had phi1 on, and the measure
+   failed. The cause was not looked into further. The deck now runs four clock edges, so that phi1
+   falls whatever phase the transient starts from, and reads phi2's rise after phi1's first fall.

@@ -1,11 +1,19 @@
 # Accepted time points of the ngspice runs under sign-off folders
 # usage: tclsh scripts/timepoints.tcl ?--budget N? FOLDER ...
 
-# Collect the run folders below a folder
+# Collect the ngspice runs below a folder, each as its folder and log. A deck bench leaves run.log
+# beside run.log.cmd; a command bench leaves each deck it ran as NAME.sp with its log NAME.log.
 proc run_folders {folder} {
     set found {}
     if {[file exists [file join $folder run.log.cmd]]} {
-        lappend found $folder
+        if {[string first ngspice [read_file [file join $folder run.log.cmd]]] >= 0} {
+            lappend found [list $folder run.log]
+        }
+    }
+    if {[file exists [file join $folder command.log.cmd]]} {
+        foreach deck [lsort [glob -nocomplain -types f -directory $folder *.sp]] {
+            lappend found [list $folder [file rootname [file tail $deck]].log]
+        }
     }
     foreach child [lsort [glob -nocomplain -types d -directory $folder *]] {
         lappend found {*}[run_folders $child]
@@ -21,10 +29,10 @@ proc read_file {path} {
 }
 
 # Read the accepted time points of one ngspice run
-proc run_points {folder} {
-    set log [file join $folder run.log]
+proc run_points {folder name} {
+    set log [file join $folder $name]
     if {![file readable $log]} {
-        error "timepoints: $folder has no run.log"
+        error "timepoints: $folder has no $name"
     }
     set counts [regexp -all -line -inline {^Accepted timepoints\s*=\s*(\S*)\s*$} [read_file $log]]
     if {[llength $counts] == 0} {
@@ -70,11 +78,9 @@ foreach folder $folders {
         puts stderr "timepoints: no folder $folder"
         exit 1
     }
-    foreach run [run_folders $folder] {
-        if {[string first ngspice [read_file [file join $run run.log.cmd]]] < 0} {
-            continue
-        }
-        if {[catch {run_points $run} points]} {
+    foreach entry [run_folders $folder] {
+        lassign $entry run log
+        if {[catch {run_points $run $log} points]} {
             puts stderr $points
             exit 1
         }

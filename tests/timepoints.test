@@ -85,6 +85,36 @@ test timepoints-no-folder {a missing folder fails} -body {
     list $status [string match {*no folder*} $output]
 } -result {1 1}
 
+# A command bench with the decks it ran and their logs
+proc write_command {folder decks} {
+    file mkdir $folder
+    set channel [open [file join $folder command.log.cmd] w]
+    puts $channel "tclsh scripts/model.tcl"
+    close $channel
+    foreach {name log} $decks {
+        foreach {file text} [list $name.sp "* deck\n" $name.log $log] {
+            set channel [open [file join $folder $file] w]
+            puts -nonewline $channel $text
+            close $channel
+        }
+    }
+}
+
+test timepoints-command {each deck of a command bench counts as a run} -body {
+    set top [two_benches [fresh_directory]]
+    write_command [file join $top spec model tt] [list model_gain [ngspice_log 45000] model_input [ngspice_log 0]]
+    lassign [count $top] status output
+    list $status [regexp {alpnull/spec/model\s+2 runs,\s+0 to\s+45000 a run,\s+45000 in all} $output] \
+        [regexp {212000 accepted time points in 6 ngspice runs} $output]
+} -result {0 1 1}
+
+test timepoints-command-missing {a deck of a command bench whose log has no count fails} -body {
+    set top [two_benches [fresh_directory]]
+    write_command [file join $top spec model tt] [list model_gain [ngspice_log 45000] model_stage2 "op only\n"]
+    lassign [count $top] status output
+    list $status [string match {*model/tt/model_stage2.log has no count*} $output]
+} -result {1 1}
+
 # Remove the folders
 file delete -force {*}[glob -nocomplain -directory [temporaryDirectory] timepoints*]
 cleanupTests

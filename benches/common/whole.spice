@@ -1,17 +1,5 @@
 * Whole-amplifier bench harness
-.include ../../spice/alpnull.spice
-
-* Supplies
-vdd vdd 0 {vdd}
-vss vss 0 0
-
-* Bias current from its own source
-vbias_supply bias_supply 0 {vdd}
-ibias bias_supply ibias 1u
-
-* Clock with real edges
-vclk clk_source 0 pulse(0 {vdd} 0 2n 2n 3.123u 6.25u)
-rclk clk_source clk 100
+.include harness.spice
 
 * Controller reset and enable
 vrst rst_source 0 pwl(0 0 2u 0 2.01u {vdd})
@@ -27,18 +15,4 @@ actl [dcmp den drst dclk] [dstrobe d5 d4 d3 d2 d1 d0 ddone drun dcal] controller
 adac [dcal drun ddone dstrobe d5 d4 d3 d2 d1 d0] [cal_d run_d done strobe_d t5_d t4_d t3_d t2_d t1_d t0_d] tolevels
 .model tolevels dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
-* Control lines into the amplifier
-rcal cal_d cal 100
-rrun run_d run 100
-rstrobe strobe_d strobe 100
-rt5 t5_d trim5 100
-rt4 t4_d trim4 100
-rt3 t3_d trim3 100
-rt2 t2_d trim2 100
-rt1 t1_d trim1 100
-rt0 t0_d trim0 100
-
-* Amplifier and its next stage
-xdut vdd vss inp inn outp outn ibias clk run cal strobe trim5 trim4 trim3 trim2 trim1 trim0 cmp_out alpnull
-cloadp outp vss 5p
-cloadn outn vss 5p
+.include dut.spice

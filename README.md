@@ -239,11 +239,91 @@ The chopped input capacitors load the electrodes like a switched-capacitor resis
 costs about 0.28 dB, so Cin is 101 units against one unit of Cfb, which places the gain at the pins
 and the gain from the source in the same 0.3 dB window at typical.
 
+## Model
+
+`model/alpnull.sv` is a real-number SystemVerilog model of the amplifier with the pins of the
+SPICE top: vdd, vss, inp, inn, outp, outn and ibias as `real`, and clk, run, cal, strobe, trim5 to
+trim0 and cmp_out as logic. It runs in Icarus (`iverilog -g2012`) and can stand in for the
+transistors in a chip's simulations. Its inputs are the electrode voltages behind SOURCE_OHMS per
+side (0 by default, so that they are the pin voltages), and its outputs are the output pin voltages
+around VOCM. It steps a half circuit every STEP_NS (25 ns) and follows the same phases as the
+circuit:
+
+- The input chopper charges the outer plate of Cin through the source and its switch (backward
+  Euler), and the gate sits at (Cin u + Cfb w + q) / (Cin + Cfb + Cgate), with w the chopped
+  output and q the charge left by the reset switches. The plate current through the source gives
+  the switched-capacitor input impedance of about 1/(4 f_chop Cin) without a separate term.
+- The OTA drives gm1 times the gate voltage, its offset and the trim into node a, where its output
+  resistance A1/gm1, the network capacitor of the present phase (CNET through RSW) and R_S to the
+  output chopper meet. The four phases follow a counter on clk while run is high, each after a
+  non-overlap gap of GAP_NS, and the choppers turn between phases 2 and 3 and between 4 and 1.
+- Stage 2 is a Miller stage with gm2, A2/gm2, Cm, its gate capacitance and the output load. It
+  is clamped and shorted while cal is high and run low, and tied gate to drain while run leads cal.
+- The trim adds (31.5 - code) DAC_STEP at the OTA input, and DAC_HALF more while cal is high. The
+  comparator decides on node a at each rising clk edge while strobe is high.
+- The input-referred noise density is added at the OTA input outside calibration. An input
+  common mode couples through the mismatch of Cin (cin_mismatch) and through the chopped mismatch
+  of the input switches (ron_mismatch).
+
+The variables ota_offset, amp_offset, cin_mismatch, ron_mismatch, noise_density and noise_seed
+can be set by a testbench while it runs. The parameters default to the block figures at
+tt_1v80_27c.
+
+### Parameters from the blocks
+
+The `model` bench (`scripts/model.tcl`) runs short block decks at the corner being judged, through
+the corner's header and the cells that signoff gives it (the chopper and npath from their
+extracted layouts), writes the parameters, runs the model and then a transistor gain run of its
+own. The transistor run (`benches/model_gain.sp`) drives 1 mV at 500 Hz through 10 kOhm per side,
+steps through reset and lead as the controller does with the trim held at mid-scale and no trial,
+and measures one signal period 0.5 ms after cal falls, as the model run does.
+
+| Parameter | Block deck | Read as |
+|---|---|---|
+| CIN, CFB, CGATE | `benches/model_input.sp` | gate current with each plate driven, the OTA biased and the top's wire load on the gates |
+| GM1, A1, DAC_STEP, DAC_HALF | `benches/ota_block.sp` | gm1 from the gain with and without R_S, the DAC's codes 0, 31, 32 and 63 and the half step |
+| RON_IN, RON_OUT | `benches/chopper.sp` | on-resistance at the electrode common mode and at vrep |
+| RS, CNET, RSW, GAP_NS | `benches/model_network.sp` | node a of npath with every path open and with phi1 on, and the phi1 to phi2 gap |
+| GM2, A2, CM, CGATE2, COUT | `benches/model_stage2.sp` | gain into 5 pF, short-circuit current, gate and output currents |
+| NOISE_DENSITY | `benches/noise.sp` | the input-referred .noise estimate at 40 kHz of the parked amplifier |
+
+The comparator's offset is not taken at each corner. It read 0.125 mV at node a in `make blocks`
+at tt_1v80_27c, and a sigma of 11 mV under mismatch (`make cmpmc`); divided by A1 of about 7,000
+that is under 2 uV at the OTA input, against a trim step of 0.6 mV. Its transient search alone
+would cost 80,000 time points a corner.
+
+The CMRR at 50 Hz takes the mismatch of Cin from the kit's MIM capacitor model (the SKY130
+primitive device models, cap_mim_m3_1, whose mismatch term is 2.8 % um over the square root of
+the area) and that of the input switches from the kit's nfet_01v8 mismatch parameters (threshold
+and oxide slopes over the square root of W L, at an overdrive of vdd less 0.45 V less 0.5 V). The
+model's output is linear in each mismatch, so one run of each at one sigma gives the output of 30
+fixed-seed draws, and the row takes the worst.
+
+## Calibration logic
+
+`rtl/cal_ctrl.sv` is checked three ways, each a command bench of `signoff/alpnull.toml` that runs
+once, because no corner of the amplifier bears on it.
+
+| Check | Files | What it does |
+|---|---|---|
+| Bench on the model | `tb/cal_ctrl_model_tb.sv` | cal_ctrl drives the model with its tt_1v80_27c parameters over 63 OTA offsets from -40 to +40 mV, in rising order, with cases 20 uV either side of the code boundaries and beyond both ends of the trim range. Each calibration must end within 2 ms of en, with a residual within one DAC step (or the end code beyond the range), and the codes must not fall as the offset rises. en is also dropped at 14 points of a calibration (wait, mid-bit, last bit, lead), and the next calibration must end with the same code and time as an uninterrupted one. |
+| Reset test | `tb/cal_ctrl_reset.sv` | Every input is x before and during reset. The outputs are counted for x or z just after reset asserts, at the end of reset and after the release. |
+| OpenROAD flow | `flow/`, `scripts/flow.sh` | The kit's stock flow on sky130hd at 160 kHz with the slow and fast Liberty corners (ss_100C_1v60 and ff_n40C_1v95), then one OpenSTA session per corner on the routed layout with a 5 % derate, the detailed router's DRC, check_antennas and a count of unrouted nets. |
+
+`scripts/rtl.tcl` runs the first two and prints rtl.failures and rtl.reset_unknowns; both read 0.
+`scripts/flow.sh` prints flow.violations (0), the setup slack (1873.1 ns slow, 1874.2 ns fast)
+and the hold slack (0.41 ns slow, 0.26 ns fast), in about 90 s. The SDC gives every input and
+output a fifth of the period against the mean clock arrival. Note that rst_n is timed like the
+other inputs, because cal_ctrl has no reset synchroniser, so its source must release it in step
+with clk. The fastest Liberty corner of the kit is at 1.95 V, just under the 1.98 V of the
+amplifier's fast corner.
+
 ## Commands
 
 You need the sky130A kit under `$PDK_ROOT`, ngspice with XSPICE and the Icarus `d_cosim`
-interface, xschem, Icarus Verilog, tclsh and the sign-off command `signoff`, which is installed on
-the project's machines. `signoff` judges every figure against the limits in
+interface, xschem, Icarus Verilog, tclsh, Magic, netgen, OpenROAD with Yosys and the OpenROAD flow
+under `$FLOW_HOME`, and the sign-off command `signoff`, which is installed on the project's
+machines. `signoff` judges every figure against the limits in
 `signoff/alpnull.limits.toml`. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`.
 
@@ -261,6 +341,11 @@ that everything that failed is listed in `signoff/pending`.
 | `make cmstep` | Steps the electrode common mode from 0.6 to 0.3 V and back after calibration at the three corners, reads the gain at each level and writes `runs/cmstep.txt`. |
 | `make blocks CORNER=...` | Runs the block benches of the OTA, stage 2, comparator and bias cells at one corner, with the comparator's offset. |
 | `make cmpmc` | Runs 30 fixed-seed mismatch samples of the comparator's decision and offset benches at typical and writes them to `runs/cmpmc_tt_1v80_27c.txt`, failures too. |
+| `make model` | Runs the model bench at the three corners (block decks, the model, and the transistor gain run of its own), prints the model's and the transistors' gain and the CMRR, and writes `runs/model.txt` with every parameter, failures too. |
+| `make model-frequency`, `make model-amplitude`, `make model-spectrum`, `make model-residual` | Run the model at the three corners with the parameters of the last `make model`, and write the gain against frequency, the gain and THD against input amplitude up to 10 mVpp, the output spectrum with 1 mVpp in, and the residual after calibration by cal_ctrl over 1,001 OTA offsets to `runs/model_*.txt`, failures too. |
+| `make rtl-bench` | Runs cal_ctrl on the model and the reset test, as the rtl bench does. |
+| `make reset` | Runs the Icarus reset test of cal_ctrl alone. |
+| `make flow` | Runs the OpenROAD flow on cal_ctrl and prints its routing violations and its setup and hold slack at the slow and fast corners. |
 | `make crossings` | Runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges (ff and ss at 1.62 V and 70 C, ff at 1.98 V and 0 C, ss_1v62_0c with resistors and capacitors low, ff_1v98_70c with them high) and writes `runs/crossings.txt`, failures too. |
 
 The first `make` netlists the leaf cells from `xschem/` into `build/netlist/` and compiles the
