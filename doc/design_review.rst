@@ -72,13 +72,16 @@ Where no run covers a row yet, the last column says so.
      - The model bench holds calibration off and runs one signal period. The CI benches are cut
        to what their figures need (row 28).
      - .ci/run prints its wall time, CPU time and the sum of accepted time points, and fails above
-       1.2 million. The model bench is not built yet.
+       1.4 million now that the model bench is in. The model bench's transistor run holds the trim
+       at mid-scale and measures one 500 Hz period, about 58,000 accepted time points a corner.
    * - 9
      - The loop budget ignored stage 2's finite gain; with A2 = 30 the network lowers Q to about
        0.57 at ff_1v98_70c.
      - minor
      - A2 of at least 100, and A2 in the loop budget.
-     - The overshoot and gain rows at every corner. The model row is not built yet.
+     - The overshoot and gain rows at every corner, and the model_gain row, whose model takes A2
+       from the stage-2 deck at each corner (197 to 202) and reads within 0.021 dB of the
+       transistors.
    * - 10
      - The default reltol of 1e-3 allows about 0.9 mV of error per output node against a 2 mV
        output-referred offset budget.

@@ -18,6 +18,24 @@ with 1.8 V devices, and the top level is hand-written SPICE.
  cal_ctrl (SystemVerilog): en, comparator ─ trim[5:0], cal, run, strobe, done
 ```
 
+## Status
+
+| Item | State |
+|---|---|
+| Schematic | every block an xschem leaf cell, the top hand-written SPICE |
+| Simulation at corners | every row at tt_1v80_27c, ss_1v62_0c and ff_1v98_70c in CI, with the whole circuit and the controller through d_cosim |
+| Mismatch | 8 fixed-seed samples a corner in CI for the offset, residual, ripple and cal rows, 30 at typical in `make mc` |
+| Layout | npath (the four-path core) and the chopper drawn in Magic; the other cells are not drawn |
+| DRC | clean on npath and the chopper (the kit's KLayout deck and Magic's rules) |
+| LVS | npath and the chopper match their schematics in netgen |
+| Extraction | capacitance of npath and the chopper; every whole-circuit bench simulates them extracted |
+| Model | built; gain within 0.021 dB of the transistors at every corner, CMRR from the model 140 to 150 dB |
+| Logic bench | built; cal_ctrl on the model and the reset test, no failure and no unknown output |
+| Flow | built; cal_ctrl routed on sky130hd with no violation and positive slack at the slow and fast corners |
+| Datasheet | `make datasheet` writes `doc/datasheet.md` from the sign-off runs and the records |
+
+Every row of the specification is met, and `signoff/pending` holds no row.
+
 ## Results
 
 Run G is `.ci/run` on a clean clone of commit e5b7e26 on this machine, with an empty HOME: 1,386 s
@@ -110,14 +128,14 @@ Records kept outside CI, each in `runs/` with its exit status:
 | `make cmstep` (runs/cmstep.txt) | commit 39126a4, extracted core and chopper, trtol 7 | gain 40.06 to 40.16 dB at 0.3 V common mode and after the return at the three corners; lowest OTA gate common mode 0.619 V and lowest tail drain voltage 0.190 V at ff_1v98_70c, against a tail Vdsat of about 0.145 V |
 | `make inject` (runs/inject_tt_1v80_27c.txt) | commit 39126a4, extracted core and chopper, trtol 1 and reltol 1e-4 | 19.31 uV read back from a known 20 uV input at tt_1v80_27c |
 
-The model rows, the logic's flow rows and two planted faults are not built yet. `signoff/pending`
-lists each with its reason.
+The model's records are in the Model section below.
 
 ## Simulation cost
 
-CI's budget is counted, not timed: at most 1.2 million accepted time points summed over every
-ngspice run of `.ci/run`. `.ci/run` sums the "Accepted timepoints" of the `rusage all` at the end
-of every ngspice run log (`scripts/timepoints.tcl`), prints the sum on its last line beside its
+CI's budget is counted, not timed: at most 1.4 million accepted time points summed over every
+ngspice run of `.ci/run`, of which the model bench's own runs may take 0.2 million and the rest
+1.2 million. `.ci/run` sums the "Accepted timepoints" of the `rusage all` at the end of every
+ngspice run log, and of every deck that a command bench ran (`scripts/timepoints.tcl`), prints the sum on its last line beside its
 wall and CPU time, and fails above the budget or on a run log without the count. The table is run
 G's (Results), by bench folder of `build/signoff/`.
 
