@@ -146,7 +146,7 @@ noise-density: netlists layout
 		signoff sim benches/records.toml noise_density --corner $$corner --out build/noise_density/$$corner; \
 		curves="$$curves $$corner $$? build/noise_density/$$corner/spec/noise_density/$$corner/noise_density.dat"; \
 	done; \
-	commit="$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')"; \
+	commit="$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain --untracked-files=no)" || echo ' with uncommitted changes')"; \
 	tclsh scripts/noise_density.tcl --commit "$$commit" $$curves > runs/noise_density.txt; \
 	status=$$?; cat runs/noise_density.txt; echo "exit status $$status" >> runs/noise_density.txt; exit $$status
 
