@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] model.tcl]
 namespace eval records {
     variable corners {tt_1v80_27c ss_1v62_0c ff_1v98_70c}
     variable frequencies {10 20 50 100 200 500 1000 2000 5000 10000}
-    variable amplitudes {0.1e-3 0.2e-3 0.5e-3 1e-3 2e-3 5e-3 10e-3}
+    variable amplitudes {0.05e-3 0.1e-3 0.25e-3 0.5e-3 1e-3 2.5e-3 5e-3}
     variable spectrum_points 16384
     variable spectrum_ns 1250.0
     variable residual_count 1001
@@ -175,7 +175,7 @@ proc records::main {which} {
                     lappend rows [list $corner $frequency [format %.4f [dict get $figures gain_db]]]
                 }
             }
-            write [file join $root runs model_frequency.txt] "Model gain at the pins against frequency, 1 mVpp through 10 kOhm per side" \
+            write [file join $root runs model_frequency.txt] "Model gain at the pins against frequency, 1 mV peak differential (2 mVpp) through 10 kOhm per side" \
                 model-frequency {corner frequency_hz gain_db} $rows $status
         }
         amplitude {
@@ -189,11 +189,11 @@ proc records::main {which} {
                         set status 1
                         continue
                     }
-                    lappend rows [list $corner [format %g [expr {$amplitude * 1e3}]] \
+                    lappend rows [list $corner [format %g [expr {2.0 * $amplitude * 1e3}]] \
                         [format %.4f [dict get $figures gain_db]] [format %.4f [dict get $figures thd_pct]]]
                 }
             }
-            write [file join $root runs model_amplitude.txt] "Model gain and THD at 500 Hz against input amplitude, through 10 kOhm per side" \
+            write [file join $root runs model_amplitude.txt] "Model gain at the pins and THD at 500 Hz against the differential input amplitude, peak to peak, through 10 kOhm per side" \
                 model-amplitude {corner amplitude_mvpp gain_db thd_pct} $rows $status
         }
         spectrum {
@@ -215,7 +215,7 @@ proc records::main {which} {
                     lappend rows [list $corner [format %.2f $frequency] [format %.2f $level]]
                 }
             }
-            write [file join $root runs model_spectrum.txt] "Model output spectrum with 1 mVpp at 500 Hz through 10 kOhm per side, with input-referred noise, Hann window" \
+            write [file join $root runs model_spectrum.txt] "Model output spectrum with 1 mV peak differential (2 mVpp) at 500 Hz through 10 kOhm per side, with input-referred noise, Hann window" \
                 model-spectrum {corner frequency_hz output_dbv} $rows $status
         }
         residual {

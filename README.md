@@ -360,7 +360,7 @@ that everything that failed is listed in `signoff/pending`.
 | `make blocks CORNER=...` | Runs the block benches of the OTA, stage 2, comparator and bias cells at one corner, with the comparator's offset. |
 | `make cmpmc` | Runs 30 fixed-seed mismatch samples of the comparator's decision and offset benches at typical and writes them to `runs/cmpmc_tt_1v80_27c.txt`, failures too. |
 | `make model` | Runs the model bench at the three corners (block decks, the model, and the transistor gain run of its own), prints the model's and the transistors' gain and the CMRR, and writes `runs/model.txt` with every parameter, failures too. |
-| `make model-frequency`, `make model-amplitude`, `make model-spectrum`, `make model-residual` | Run the model at the three corners with the parameters of the last `make model`, and write the gain against frequency, the gain and THD against input amplitude up to 10 mVpp, the output spectrum with 1 mVpp in, and the residual after calibration by cal_ctrl over 1,001 OTA offsets to `runs/model_*.txt`, failures too. |
+| `make model-frequency`, `make model-amplitude`, `make model-spectrum`, `make model-residual` | Run the model at the three corners with the parameters of the last `make model`, and write the gain against frequency, the gain and THD against input amplitude up to 10 mVpp, the output spectrum with 1 mV peak differential in (as the amp bench), and the residual after calibration by cal_ctrl over 1,001 OTA offsets to `runs/model_*.txt`, failures too. |
 | `make rtl-bench` | Runs cal_ctrl on the model and the reset test, as the rtl bench does. |
 | `make reset` | Runs the Icarus reset test of cal_ctrl alone. |
 | `make flow` | Runs the OpenROAD flow on cal_ctrl and prints its routing violations and its setup and hold slack at the slow and fast corners. |
