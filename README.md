@@ -38,19 +38,21 @@ Every row of the specification is met, and `signoff/pending` holds no row.
 
 ## Results
 
-Run G is `.ci/run` on a clean clone of commit e5b7e26 on this machine, with an empty HOME: 1,386 s
-of wall time, 170 CPU minutes and 1,189,324 accepted time points. The chopper's and the drawn
-core's sign-offs ended SIGNOFF PASS, and the amplifier's SIGNOFF OPEN, with every miss in
-`signoff/pending`. The table below is generated from the values.csv that the three `signoff run`s
+Run H is `.ci/run` on a clean clone of commit 446d67d on this machine, with an empty HOME: 1,780 s
+of wall time, 183 CPU minutes and 1,369,459 accepted time points, while `make model` and the model
+records ran beside it. All three sign-offs ended SIGNOFF PASS. The run failed only
+its own count of time points, whose budget was still 1.2 million in that commit; commit 6772670
+raised it to the 1.4 million that the model's runs may take. The table below is generated from the values.csv that the three `signoff run`s
 left. Each cell is the least and greatest value at a corner over all its values there: the eight
 mismatch samples of the offset, cal and ripple rows, the four inserted offsets of cal_insert, the
 two loops of cmfb. In the Netlist column, schematic means the leaf cells as transistors with
 estimated wire loads on the top-level nets, and "with chopper, npath extracted" marks the rows
 whose bench holds the drawn cells, which every such bench simulates from their extracted layout
 (Drawn core, below); signoff itself names these rows schematic, because the other cells are not
-drawn. "configured" marks the rows of the filter bench in the amplifier's configuration, and the
-last two rows are the drawn core's and the chopper's own runs. The model and logic rows are not
-built and read "not run".
+drawn. "configured" marks the rows of the filter bench in the amplifier's configuration, "model"
+the rows of the model bench, whose block decks see the chopper and npath extracted, and "logic"
+the rows of the controller's benches and flow. The last two rows are the drawn core's and the
+chopper's own runs.
 
 | Row | Limit | Unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | Netlist |
 |---|---|---|---|---|---|---|
@@ -63,19 +65,19 @@ built and read "not run".
 | cal_time | 0 to 2 | ms | 0.4963 | 0.4963 | 0.4963 | schematic with chopper, npath extracted |
 | supply | 0 to 80 | uA | 22.13 | not judged | not judged | schematic with chopper, npath extracted |
 | ripple | at most 5 (stretch) | mVpp | 0.06372 to 0.2307 (8 values) | 0.05997 to 0.1815 (8 values) | 0.03724 to 0.3437 (8 values) | schematic with chopper, npath extracted |
-| cmrr | at least 90 (stretch) | dB | not run | not run | not run | none |
+| cmrr | at least 90 (stretch) | dB | 146.1 | 140 | 149.7 | model, blocks on the schematic with chopper, npath extracted |
 | ota_pretrim | -16 to 16 (stretch) | mV | -0.4037 to 0.2447 (8 values) | -0.3898 to 0.2402 (8 values) | -0.4154 to 0.248 (8 values) | schematic with chopper, npath extracted |
 | overshoot | 0 to 15 | % | 8.622 | 11.52 | 6.26 | schematic with chopper, npath extracted |
 | cmfb_margin | at least 45 | deg | 85.28 to 85.76 (2 values) | 84.83 to 86.23 (2 values) | 84.35 to 86.14 (2 values) | schematic |
 | startup | 0 to 200 | us | 37.5 | 43.75 | 31.25 | schematic with chopper, npath extracted |
-| model_gain | -0.2 to 0.2 | dB | not run | not run | not run | none |
-| rtl_bench | 0 to 0 |  | not run | not judged | not judged | none |
-| rtl_reset | 0 to 0 |  | not run | not judged | not judged | none |
-| flow_violations | 0 to 0 |  | not run | not judged | not judged | none |
-| setup_slow | at least 0 | ns | not run | not judged | not judged | none |
-| hold_slow | at least 0 | ns | not run | not judged | not judged | none |
-| setup_fast | at least 0 | ns | not run | not judged | not judged | none |
-| hold_fast | at least 0 | ns | not run | not judged | not judged | none |
+| model_gain | -0.2 to 0.2 | dB | 0.02064 | 0.02121 | 0.01866 | model, blocks on the schematic with chopper, npath extracted |
+| rtl_bench | 0 to 0 |  | 0 | not judged | not judged | logic |
+| rtl_reset | 0 to 0 |  | 0 | not judged | not judged | logic |
+| flow_violations | 0 to 0 |  | 0 | not judged | not judged | logic |
+| setup_slow | at least 0 | ns | 1873 | not judged | not judged | logic |
+| hold_slow | at least 0 | ns | 0.4135 | not judged | not judged | logic |
+| setup_fast | at least 0 | ns | 1874 | not judged | not judged | logic |
+| hold_fast | at least 0 | ns | 0.2612 | not judged | not judged | logic |
 | offset_settle | at most 2 | uV | 0.006657 to 0.08196 (8 values) | 0.02661 to 0.2023 (8 values) | 0.006657 to 0.07463 (8 values) | schematic with chopper, npath extracted |
 | handover_offset | -20 to 20 | uV | -3.72 | 7.615 | -15.48 | schematic with chopper, npath extracted |
 | handover_ota_input | -0.8 to 0.8 | mV | -0.04379 | 0.09086 | 0.1288 | schematic with chopper, npath extracted |
@@ -99,13 +101,14 @@ built and read "not run".
 | chopper_ron_out | at most 2000 | ohm | 538.4 | 1544 | 363.2 | schematic with chopper extracted |
 | chopper_ron_in_low | at most 2000 | ohm | 331.4 | 434.9 | 287.1 | schematic with chopper extracted |
 | chopper_ron_in_high | at most 2000 | ohm | 546.8 | 1283 | 384.2 | schematic with chopper extracted |
+| gain_ratio | 100 to 102 |  | 101 | 101 | 101 | schematic |
 | rejection | at least 25 | dB | 36.05 | 35.06 | 34.2 | layout |
 | ron | at most 2000 | ohm | 628.1 | 1952 | 412 | layout |
 
-Generated by scripts/results_table.py from the values.csv of Run G.
+Generated by scripts/results_table.py from the values.csv of Run H.
 
 The cal_insert bench puts a known offset in series with the OTA inputs during calibration, so
-that the trim must move far from its reset code. The residuals and codes below are run G's. The
+that the trim must move far from its reset code. The residuals and codes below are run H's, the same as run G's. The
 residual must stay within 0.8 mV, and the offset read before trim less the inserted one within
 1 mV, which shows that the insert reached the OTA with its sign.
 
@@ -118,14 +121,16 @@ residual must stay within 0.8 mV, and the offset read before trim less the inser
 
 The offset before trim read the inserted offset to within 0.10 mV in every case.
 
-Records kept outside CI, each in `runs/` with its exit status:
+Records kept outside CI, each in `runs/` with its exit status (`make mc` also keeps the values of
+every sample in runs/mc_tt_1v80_27c.csv):
 
 | Record | Circuit | Result |
 |---|---|---|
-| `make mc` (runs/mc_tt_1v80_27c.txt) | commit c76cbe8, extracted core | 30 samples at tt_1v80_27c: amp_offset -1.86 to 2.23 uV, ripple 0.057 to 0.50 mVpp, ota_residual -0.271 to 0.321 mV, offset before trim -0.888 to 0.561 mV, codes 30 to 32 |
+| `make mc` (runs/mc_tt_1v80_27c.txt) | commit 5c982ce, extracted core and chopper | 30 samples at tt_1v80_27c: amp_offset -1.67 to 1.08 uV, ripple 0.034 to 0.23 mVpp, ota_residual -0.271 to 0.321 mV, offset before trim -0.887 to 0.561 mV, codes 30 to 32 |
 | `make crossings` (runs/crossings.txt) | commit c76cbe8, extracted core, not rerun | every block bench at five range crossings; filter_gap 26.7 to 45.1 ns, rejection 32.0 to 37.7 dB; the earlier comparator block bench fails at four crossings. The present comparator bench passes there, and the filter bench of the present generator reads chop_margin 5.3 to 13.2 ns there (Design notes, Comparator decisions at a high input common mode, and Chopper clocks that raced the phase edges); neither run is in this record |
 | `make cmpmc` (runs/cmpmc_tt_1v80_27c.txt) | comparator cell of 319b887, block benches | 30 samples at tt_1v80_27c: every decision right at 30 mV, offset -19.1 to 24.1 mV (sigma 11 mV) |
 | `make cmstep` (runs/cmstep.txt) | commit 39126a4, extracted core and chopper, trtol 7 | gain 40.06 to 40.16 dB at 0.3 V common mode and after the return at the three corners; lowest OTA gate common mode 0.619 V and lowest tail drain voltage 0.190 V at ff_1v98_70c, against a tail Vdsat of about 0.145 V |
+| `make noise-density` (runs/noise_density.txt) | commit 5c982ce, parked amplifier, .noise estimate | 719, 702 and 760 nV/rtHz at 10 Hz, 43.8, 40.5 and 49.7 nV/rtHz at 40 kHz at tt_1v80_27c, ss_1v62_0c and ff_1v98_70c; the low end is the parked amplifier's flicker noise, which chopping moves away in operation |
 | `make inject` (runs/inject_tt_1v80_27c.txt) | commit 39126a4, extracted core and chopper, trtol 1 and reltol 1e-4 | 19.31 uV read back from a known 20 uV input at tt_1v80_27c |
 
 The model's records are in the Model section below.
@@ -137,10 +142,11 @@ ngspice run of `.ci/run`, of which the model bench's own runs may take 0.2 milli
 1.2 million. `.ci/run` sums the "Accepted timepoints" of the `rusage all` at the end of every
 ngspice run log, and of every deck that a command bench ran (`scripts/timepoints.tcl`), prints the sum on its last line beside its
 wall and CPU time, and fails above the budget or on a run log without the count. The table is run
-G's (Results), by bench folder of `build/signoff/`.
+H's (Results), by bench folder of `build/signoff/`.
 
 | Bench folder | Runs in CI | Accepted time points a run | Accepted time points in all |
 |---|---|---|---|
+| alpnull/faults/cfb_two_units/run/spec/model_input | 3 | 0 (DC, AC or noise only) | 0 |
 | alpnull/faults/chopper_long_switch/run/spec/chopper | 3 | 0 (DC, AC or noise only) | 0 |
 | alpnull/spec/amp | 3 | 62,618 to 63,190 | 188,872 |
 | alpnull/spec/cal | 24 | 4,512 to 5,413 | 116,616 |
@@ -150,6 +156,8 @@ G's (Results), by bench folder of `build/signoff/`.
 | alpnull/spec/dacspan | 3 | 2,027 to 2,029 | 6,084 |
 | alpnull/spec/filter | 3 | 11,276 to 11,847 | 34,547 |
 | alpnull/spec/handover | 3 | 22,955 to 23,266 | 69,486 |
+| alpnull/spec/model | 21 (7 decks a corner) | 0 to 57,927 | 180,135 |
+| alpnull/spec/model_input | 3 | 0 (DC, AC or noise only) | 0 |
 | alpnull/spec/noise | 3 | 0 (DC, AC or noise only) | 0 |
 | alpnull/spec/offset | 24 | 22,433 to 23,490 | 555,299 |
 | alpnull/spec/startup | 3 | 4,351 to 4,473 | 13,286 |
@@ -157,10 +165,12 @@ G's (Results), by bench folder of `build/signoff/`.
 | chopper/faults/chopper_long_switch/run/spec/ron | 3 | 0 (DC, AC or noise only) | 0 |
 | chopper/spec/ron | 3 | 0 (DC, AC or noise only) | 0 |
 | npath/spec/filter | 3 | 11,276 to 11,847 | 34,547 |
-| all | | | 1,189,324 |
+| all | | | 1,369,459 |
 
-Run G took 1,386 s of wall time and 170 CPU minutes on this machine with eight cores, against
-5,709 s and 736 CPU minutes for run E (about 2.7 million points). The cuts that brought the sum
+Run H took 1,780 s of wall time and 183 CPU minutes on this machine with eight cores; run G, the
+same benches without the model, took 1,386 s and 170 CPU minutes, against 5,709 s and 736 CPU
+minutes for run E (about 2.7 million points). The model bench's transistor gain run takes 57,413 to
+57,927 points a corner, and its network deck 2,369 to 2,384; its other decks are DC, AC or noise. The cuts that brought the sum
 down, and what each was checked against, are in the design notes (Whole-circuit benches within
 the CI budget): the controller at a 100 ns timescale and trtol 7 in every deck with the d_cosim
 controller, reltol 1e-3 in every CI bench but the filter, a 100 us bias wait, run leading cal by
@@ -317,6 +327,31 @@ and oxide slopes over the square root of W L, at an overdrive of vdd less 0.45 V
 model's output is linear in each mismatch, so one run of each at one sigma gives the output of 30
 fixed-seed draws, and the row takes the worst.
 
+### Model against the transistors
+
+`make model` at commit 45d9e65 (runs/model.txt) read:
+
+| Corner | Model gain at the pins | Transistors | Error | Error from the source | CMRR, worst of 30 draws |
+|---|---|---|---|---|---|
+| tt_1v80_27c | 40.140 dB | 40.119 dB | 0.021 dB | 0.010 dB | 146.1 dB |
+| ss_1v62_0c | 40.186 dB | 40.164 dB | 0.021 dB | 0.010 dB | 140.0 dB |
+| ff_1v98_70c | 40.093 dB | 40.074 dB | 0.019 dB | 0.010 dB | 149.7 dB |
+
+The specification asks for 0.2 dB at 500 Hz. Note that the transistor run holds the trim at
+mid-scale, so it has no calibration, and that its gain at tt_1v80_27c agrees within 0.001 dB
+with the amp bench's after calibration. The model's CMRR comes from a baseband error at the OTA
+input, which the chopped loop treats like OTA offset, so it is far above the 90 dB of the
+specification; the model leaves out the electrodes' own mismatch.
+
+Records of the model, each with the parameters of that `make model` run:
+
+| Record | Result |
+|---|---|
+| `make model-frequency` (runs/model_frequency.txt) | commit 5c982ce (the uncommitted change was to this README): 40.07 to 40.08 dB at 10 Hz, 40.09 to 40.19 dB at 500 Hz, a peak of 40.10 to 40.49 dB near 1 kHz, and 28.4 to 31.3 dB at 5 kHz at the three corners. The pseudo-resistors' high-pass corner is not in the model |
+| `make model-amplitude` (runs/model_amplitude.txt) | commit 5c982ce: gain within 0.0005 dB from 0.1 to 10 mVpp at each corner, THD 0.007 to 0.059 %, largest at the smallest input (the model has no nonlinear element inside this range, so this is the model's numerical floor, not a prediction) |
+| `make model-spectrum` (runs/model_spectrum.txt) | commit 5c982ce: 16,384 points at 1.25 us with the noise density of each corner; at tt_1v80_27c the tone reads -20.5 dBV in its nearest bin, the third harmonic -84 dBV, the 40 kHz ripple -82 dBV and the floor between 2 and 20 kHz about -111 dBV in 49 Hz bins |
+| `make model-residual` (runs/model_residual.txt) | commit 45d9e65: 1,001 offsets from -22 to +22 mV at each corner; every calibration inside the trim range ended within one step, -0.30 to 0.32 mV at tt_1v80_27c, -0.28 to 0.29 mV at ss_1v62_0c and -0.34 to 0.36 mV at ff_1v98_70c, and the offsets beyond the range ended at code 0 or 63 |
+
 ## Calibration logic
 
 `rtl/cal_ctrl.sv` is checked three ways, each a command bench of `signoff/alpnull.toml` that runs
@@ -364,6 +399,8 @@ that everything that failed is listed in `signoff/pending`.
 | `make rtl-bench` | Runs cal_ctrl on the model and the reset test, as the rtl bench does. |
 | `make reset` | Runs the Icarus reset test of cal_ctrl alone. |
 | `make flow` | Runs the OpenROAD flow on cal_ctrl and prints its routing violations and its setup and hold slack at the slow and fast corners. |
+| `make noise-density` | Runs a .noise sweep from 10 Hz to 200 kHz of the parked amplifier at the three corners and writes the input-referred density to `runs/noise_density.txt`, failures too. |
+| `make datasheet` | Writes `doc/datasheet.md` and its plots from `build/signoff/*/spec/values.csv` (set `DATASHEET_VALUES` for another folder and `DATASHEET_RUN` to name the run) and the records in `runs/`. |
 | `make crossings` | Runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges (ff and ss at 1.62 V and 70 C, ff at 1.98 V and 0 C, ss_1v62_0c with resistors and capacitors low, ff_1v98_70c with them high) and writes `runs/crossings.txt`, failures too. |
 
 The first `make` netlists the leaf cells from `xschem/` into `build/netlist/` and compiles the
@@ -401,5 +438,7 @@ controller for ngspice's `d_cosim`.
 
 ## Documents
 
-`doc/design_review.rst` keeps the review of the plan and the run that covers each finding.
+`doc/datasheet.md` is the datasheet, written by `make datasheet` (`scripts/datasheet.py`) from the
+values.csv of the three sign-off runs and the records in `runs/`, with its curves as PNG files
+beside it. `doc/design_review.rst` keeps the review of the plan and the run that covers each finding.
 `doc/design_notes.rst` keeps each design failure met on the way with its cause and fix.
