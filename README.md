@@ -339,9 +339,11 @@ fixed-seed draws, and the row takes the worst.
 
 The specification asks for 0.2 dB at 500 Hz. Note that the transistor run holds the trim at
 mid-scale, so it has no calibration, and that its gain at tt_1v80_27c agrees within 0.001 dB
-with the amp bench's after calibration. The model's CMRR comes from a baseband error at the OTA
-input, which the chopped loop treats like OTA offset, so it is far above the 90 dB of the
-specification; the model leaves out the electrodes' own mismatch.
+with the amp bench's after calibration. In the model, the mismatch of Cin puts the common mode on the OTA
+gates at baseband, where the chopped loop treats it like OTA offset, and the chopped mismatch of
+the input switches gives an input error of the order of the switch resistance difference times
+the current into Cin, 20 nV for 1 V at 50 Hz at one sigma. Both leave the CMRR far above the 90 dB
+of the specification. The model leaves out the mismatch of the electrodes themselves.
 
 Records of the model, each with the parameters of that `make model` run:
 
