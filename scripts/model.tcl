@@ -35,11 +35,17 @@ proc model::require {figures source names} {
     return $values
 }
 
+# Return the whole text of a file
+proc model::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Write a block deck for this corner from a bench deck: its title, the corner's header and cells, then its body
 proc model::compose {deck header netlist root} {
-    set channel [open $deck r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [read_text $deck] \n]
     set body [join [lrange $lines 1 end] \n]
     set common [file join $root benches common]
     regsub -all -line {^\.include\s+common/} $body ".include $common/" body
@@ -63,9 +69,7 @@ proc model::spice {name text directory} {
     if {$failed} {
         error "model: ngspice failed on $name: $message"
     }
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
+    set output [read_text $log]
     if {[regexp -line {^(Error|.*[Ff]atal).*$} $output line]} {
         error "model: $name: $line"
     }
@@ -130,25 +134,19 @@ proc model::simulate {binary arguments} {
 
 # Mismatch of Cin from the kit's MIM model, and of the chopper switches from its nfet mismatch model
 proc model::mismatch_sigmas {netlist pdk vdd} {
-    set channel [open $netlist r]
-    set cells [read $channel]
-    close $channel
+    set cells [read_text $netlist]
     if {![regexp -nocase -line {^XCINP\s.*\sW=(\S+)\s+L=(\S+)\s+MF=(\S+)} $cells - width length units]} {
         error "model: no XCINP in $netlist"
     }
     set mim [file join $pdk libs.ref sky130_fd_pr spice sky130_fd_pr__cap_mim_m3_1.model.spice]
-    set channel [open $mim r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $mim]
     if {![regexp {AGAUSS\(0,1\.0,1\)\*0\.01\*([0-9.]+)\*\(carea \+ cperim\)/sqrt\(wc\*lc\*mf\)} $text - percent]} {
         error "model: no mismatch term in $mim"
     }
     set capacitor [expr {sqrt(2.0) * $percent * 0.01 / sqrt($width * $length * $units)}]
 
     set switch [file join $pdk libs.ref sky130_fd_pr spice sky130_fd_pr__nfet_01v8__mismatch.corner.spice]
-    set channel [open $switch r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $switch]
     if {![regexp -line {nfet_01v8__vth0_slope=(\S+)} $text - vth_slope] ||
         ![regexp -line {nfet_01v8__toxe_slope=(\S+)} $text - toxe_slope]} {
         error "model: no threshold or oxide slope in $switch"

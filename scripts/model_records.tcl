@@ -79,9 +79,7 @@ proc records::spectrum {values interval} {
 
 # Read the samples that the model testbench dumped: time, input, output
 proc records::samples {path} {
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [model::read_text $path]] \n]
     set output {}
     foreach line $lines {
         set fields [regexp -all -inline {\S+} $line]
@@ -125,16 +123,9 @@ proc records::parameter_file {root corner} {
     return $path
 }
 
-proc records::read_parameters {root corner} {
-    set channel [open [parameter_file $root $corner] r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc records::parameter_values {root corner} {
     set values [dict create]
-    foreach {- name value} [regexp -all -line -inline {^defparam dut\.(\w+) = (\S+);$} [read_parameters $root $corner]] {
+    foreach {- name value} [regexp -all -line -inline {^defparam dut\.(\w+) = (\S+);$} [model::read_text [parameter_file $root $corner]]] {
         dict set values $name $value
     }
     return $values
@@ -223,10 +214,7 @@ proc records::main {which} {
             set inside 0
             foreach corner $corners {
                 set parameters [file join $directory residual_$corner.svh]
-                set channel [open $parameters w]
-                puts $channel [string trim [read_parameters $root $corner]]
-                puts $channel "defparam dut.STEP_NS = 100.0;"
-                close $channel
+                model::write_parameters $parameters [parameter_values $root $corner] [dict create STEP_NS 100.0]
                 set binary [file join $directory residual_$corner.vvp]
                 set command [list iverilog -g2012 -o $binary -DMODEL_PARAMETERS="$parameters" \
                     [file join $root tb alpnull_cal_record_tb.sv] [file join $root rtl cal_ctrl.sv] [file join $root model alpnull.sv]]
