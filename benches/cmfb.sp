@@ -1,117 +1,156 @@
 * Alpnull common-mode loops of the OTA and stage 2
 .options num_threads=1
+.include ../spice/alpnull.spice
 
 * OTA loop
 
-* hold the OTA with its trim DAC at mid code, a differential servo and the amplifier load
-.subckt harness vdd vrep rsw=1k rvb=1 rcm=1e9 cb=1p
-Vcm cm 0 1.0
-Iib ib 0 1u
-Iibd ibd 0 1u
-Eservo s 0 op on -100
-Rservo s sf 1
-Cservo sf 0 1e9
-Eip ip cm sf 0 0.5
-Ein in cm sf 0 -0.5
-Rb5 vdd b5 1k
-Rb4 b4 0 1k
-Rb3 b3 0 1k
-Rb2 b2 0 1k
-Rb1 b1 0 1k
-Rb0 b0 0 1k
-Rbh half 0 1k
-xota vdd 0 ip in op on ib vrep fp fn ota
-xdac vdd 0 ibd b0 b1 b2 b3 b4 b5 half fp fn trimdac
-Rswp op ap {rsw}
-Cnet ap an 40p
-Rswn an on {rsw}
-Rsp op bp 250k
-Rsn on bn 250k
-* Node b sees the stage-2 gates, a virtual ground for the difference only. Their common mode is held by
-* nothing but the Miller capacitors to the outputs, so it gets capacitors and a leak to vrep, never a short.
-Rvd bp bn {rvb}
-Rvp bp vrep {rcm}
-Rvn bn vrep {rcm}
-Cbp bp 0 {cb}
-Cbn bn 0 {cb}
-Ccp op 0 20f
-Ccn on 0 20f
+* Whole amplifier held in one mode with the clock low, trim at 100000 and the comparator idle
+.subckt amplifier vdd cal run servo_on chopper_force
+vss vss 0 0
+vbias_supply bias_supply 0 {vdd}
+ibias bias_supply ibias 1u
+vsrcp srcp 0 0.45
+vsrcn srcn 0 0.45
+rsrcp srcp inp 10k
+rsrcn srcn inn 10k
+vclk clk 0 0
+vstrobe strobe 0 0
+vt5 trim5 0 {vdd}
+vt4 trim4 0 0
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+xdut vdd vss inp inn outp outn ibias clk run cal strobe trim5 trim4 trim3 trim2 trim1 trim0 cmp_out alpnull
+cloadp outp vss 5p
+cloadn outn vss 5p
+
+* Hold the counter in phi1 and the choppers straight through 1 kOhm to the level each node takes there.
+* The latches would otherwise settle half-way at some corners, and in that state no current flows here.
+rq1 vdd xdut.xnpath.q1b 1k
+rq2 vdd xdut.xnpath.q2b 1k
+rcks vdd xdut.cks 1k
+rcksb xdut.cksb vss 1k
+rcko chopper_force xdut.cko 1k
+rckob xdut.ckob vss 1k
+
+* Hold the output difference in run mode with a servo into the folding nodes that opens above a nanohertz.
+* Run mode has no DC feedback, so without it the outputs rail on the trim's lost half step.
+bservo servo 0 v = v(servo_on) * (v(outp) - v(outn))
+rservo servo servo_filtered 1e9
+cservo servo_filtered 0 1
+gservo xdut.fp xdut.fn servo_filtered 0 1u
 .ends
 
 Vdd vdd 0 {vdd}
-Vrep vrep 0 0.6
 Vt t 0 dc 0 ac 1
+Vcal cal 0 {vdd}
+Vrun run 0 0
+Vservo servo_on 0 0
+Vchopper chopper_force 0 0
 
-* break the loop at cmc across two copies
+* Break the loop at cmc across two copies
 * The cell has no wire to cut at cmc. One copy has cmc forced and gives the forward half, the other has
-* its outputs forced in common mode and gives the return half, with cmc loaded by the diode and sinks.
-
-* run mode with one network phase on and R_S into the stage-2 virtual ground
-xfr vdd vrep harness rsw=1k rvb=2 rcm=1e9 cb=31p
-xrr vdd vrep harness rsw=1k rvb=2 rcm=1e9 cb=31p
-Cfr t xfr.xota.cmc 1
-Crp t xrr.op 1
-Crn t xrr.on 1
-
-* calibration mode with the network phases off and the output chopper open
-xfc vdd vrep harness rsw=1e12 rvb=1e12 rcm=1e12 cb=1p
-xrc vdd vrep harness rsw=1e12 rvb=1e12 rcm=1e12 cb=1p
-Cfc t xfc.xota.cmc 1
-Ccp t xrc.op 1
-Ccn t xrc.on 1
+* node a forced in common mode and gives the return half, with cmc loaded by its diode and the sinks.
+xfwd vdd cal run servo_on chopper_force amplifier
+xret vdd cal run servo_on chopper_force amplifier
+Cfwd t xfwd.xdut.xota.cmc 1
+Cretp t xret.xdut.ap 1
+Cretn t xret.xdut.an 1
 
 .control
 set num_threads=1
-set pm_min = 1000
-set ugf_worst = 0
-set dc_min = 1000
-foreach vr 0.5 0.6 0.7
-  alter vrep dc = $vr
+op
+let supply = v(vdd)
+set vdd_level = "$&supply"
+
+* Step through calibration, hand-over and run mode
+* Calibration has every network phase off and the output chopper open, the hand-over has phi1 on and
+* the output chopper into stage 2 with its gates tied to its drains, and run mode closes the Miller loop.
+set ota_modes = ( cal handover run )
+set mode_index = 0
+foreach mode $ota_modes
+  if $mode_index = 1
+    alter vrun dc = $vdd_level
+    alter vchopper dc = $vdd_level
+  end
+  if $mode_index = 2
+    alter vcal dc = 0
+    alter vservo dc = 1
+  end
+  op
+  let phase_on = v(xfwd.xdut.xnpath.phi1)
+  let chopper_on = v(xfwd.xdut.cko)
+  let cm_error = 1000 * ((v(xfwd.xdut.ap) + v(xfwd.xdut.an)) / 2 - v(xfwd.xdut.vrep))
+  echo "mode $mode phi1 $&phase_on V, cko $&chopper_on V, node a common mode less vrep $&cm_error mV"
   ac dec 20 1 1e9
 
-  * multiply the forward and return halves, one pair per load
-  foreach load r c
-    let loop = -(v(xf{$load}.op)+v(xf{$load}.on))/2*v(xr{$load}.xota.cmc)
-    let mag = db(loop)
-    let ph = 180/pi*cph(loop)
-    let f = real(frequency)
-    let gain_dc = mag[0]
-    let n = length(mag)
-    let k = 0
-    let found = 0
-    while k < n-1
-      if found = 0
-        if mag[k] >= 0
-          if mag[k+1] < 0
-            let w = mag[k]/(mag[k]-mag[k+1])
-            let ugf = f[k]*(f[k+1]/f[k])^w
-            let pm = 180 + ph[k] + w*(ph[k+1]-ph[k])
-            let found = 1
-          end
-        end
+  * multiply the forward and return halves, and read the margin at every 0 dB crossing
+  let loop = -(v(xfwd.xdut.ap) + v(xfwd.xdut.an)) / 2 * v(xret.xdut.xota.cmc)
+  let mag = db(loop)
+  let ph = 180 / pi * cph(loop)
+  let f = real(frequency)
+  let gain_dc = mag[0]
+  let peak = vecmax(mag)
+  let n = length(mag)
+  let k = 0
+  let pm = 1000
+  let ugf = 0
+  while k < n - 1
+    if (mag[k] >= 0 and mag[k+1] < 0) or (mag[k] < 0 and mag[k+1] >= 0)
+      let w = mag[k] / (mag[k] - mag[k+1])
+      let cross_pm = 180 + ph[k] + w * (ph[k+1] - ph[k])
+      if cross_pm < pm
+        let pm = cross_pm
+        let ugf = f[k] * (f[k+1] / f[k])^w
       end
-      let k = k + 1
     end
-    * Score a loop that never crosses 0 dB as zero margin, because it is broken
-    if found = 1
-      echo "vrep $vr load $load dc_loop_gain_db $&gain_dc ugf_hz $&ugf phase_margin $&pm"
+    let k = k + 1
+  end
+
+  * Score a loop without a crossing as zero margin, because it is broken, except in the hand-over.
+  * There R_S into the diode-tied stage-2 gates holds node a, and a loop gain that never reaches 0 dB cannot ring.
+  if pm = 1000
+    if $mode_index = 1
+      let pm = 180
+      echo "mode $mode loop gain peaks at $&peak dB and never reaches 0 dB, margin taken as 180"
     else
       let pm = 0
-      let ugf = 0
-      echo "vrep $vr load $load dc_loop_gain_db $&gain_dc no crossing, margin taken as 0"
-    end
-    if pm < $pm_min
-      set pm_min = "$&pm"
-      set ugf_worst = "$&ugf"
-    end
-    if gain_dc < $dc_min
-      set dc_min = "$&gain_dc"
+      echo "mode $mode loop gain peaks at $&peak dB and never reaches 0 dB, margin taken as 0"
     end
   end
+  echo "mode $mode dc_loop_gain_db $&gain_dc ugf_hz $&ugf phase_margin $&pm"
+  set pm_{$mode} = "$&pm"
+  set ugf_{$mode} = "$&ugf"
+  set dc_{$mode} = "$&gain_dc"
+  let next_index = $mode_index + 1
+  set mode_index = "$&next_index"
 end
-let phase_margin_deg = $pm_min
-let cmfb_ota_ugf_hz = $ugf_worst
-let dc_gain_db = $dc_min
+
+let ota_pm_cal_deg = $pm_cal
+let ota_pm_handover_deg = $pm_handover
+let ota_pm_run_deg = $pm_run
+let ota_ugf_cal_hz = $ugf_cal
+let ota_dc_cal_db = $dc_cal
+let ota_dc_handover_db = $dc_handover
+let ota_dc_run_db = $dc_run
+print ota_pm_cal_deg ota_pm_handover_deg ota_pm_run_deg ota_ugf_cal_hz ota_dc_cal_db ota_dc_handover_db ota_dc_run_db
+
+* Judge the smallest margin of the three modes, and the 1 Hz gain of the two whose DC level the loop sets alone
+let phase_margin_deg = ota_pm_cal_deg
+let cmfb_ota_ugf_hz = $ugf_cal
+if ota_pm_handover_deg < phase_margin_deg
+  let phase_margin_deg = ota_pm_handover_deg
+  let cmfb_ota_ugf_hz = $ugf_handover
+end
+if ota_pm_run_deg < phase_margin_deg
+  let phase_margin_deg = ota_pm_run_deg
+  let cmfb_ota_ugf_hz = $ugf_run
+end
+let dc_gain_db = ota_dc_cal_db
+if ota_dc_run_db < dc_gain_db
+  let dc_gain_db = ota_dc_run_db
+end
 print phase_margin_deg cmfb_ota_ugf_hz dc_gain_db
 .endc
 
