@@ -44,10 +44,10 @@ gservo xdut.fp xdut.fn servo_filtered 0 1u
 
 Vdd vdd 0 {vdd}
 Vt t 0 dc 0 ac 1
-Vcal cal 0 {vdd}
-Vrun run 0 0
-Vservo servo_on 0 0
-Vchopper chopper_force 0 0
+Vcal cal 0 0
+Vrun run 0 {vdd}
+Vservo servo_on 0 1
+Vchopper chopper_force 0 {vdd}
 
 * Break the loop at cmc across two copies
 * The cell has no wire to cut at cmc. One copy has cmc forced and gives the forward half, the other has
@@ -60,23 +60,23 @@ Cretn t xret.xdut.an 1
 
 .control
 set num_threads=1
-op
-let supply = v(vdd)
+let supply = @vdd[dc]
 set vdd_level = "$&supply"
 
-* Step through calibration, hand-over and run mode
-* Calibration has every network phase off and the output chopper open, the hand-over has phi1 on and
-* the output chopper into stage 2 with its gates tied to its drains, and run mode closes the Miller loop.
-set ota_modes = ( cal handover run )
+* Step from run mode through the hand-over to calibration
+* Run mode closes the Miller loop with phi1 on, the hand-over ties each stage-2 gate to its drain, and
+* calibration turns every network phase off and opens the output chopper. Run mode goes first, because
+* from the hand-over's operating point it fell back to a transient operating point at ff_1v98_70c.
+set ota_modes = ( run handover cal )
 set mode_index = 0
 foreach mode $ota_modes
   if $mode_index = 1
-    alter vrun dc = $vdd_level
-    alter vchopper dc = $vdd_level
+    alter vcal dc = $vdd_level
+    alter vservo dc = 0
   end
   if $mode_index = 2
-    alter vcal dc = 0
-    alter vservo dc = 1
+    alter vrun dc = 0
+    alter vchopper dc = 0
   end
   op
   let phase_on = v(xfwd.xdut.xnpath.phi1)

@@ -394,9 +394,9 @@ C {lab_pin.sym} 420 600 0 1 {name=l72 lab=vss}
 T {W/L 2: cascode, L 1 um for ro} 440 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=MSC1
 W=0.5
-L=16
+L=4
 nf=1
-mult=4
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -410,12 +410,12 @@ C {lab_pin.sym} 820 570 0 1 {name=l73 lab=sp}
 C {lab_pin.sym} 780 600 0 0 {name=l74 lab=cmc}
 C {lab_pin.sym} 820 630 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 820 600 0 1 {name=l76 lab=vss}
-T {4 units LVT 0.5/16: low gm, gate under the CMFB sense drains} 840 640 0 0 0.15 0.15 {}
+T {2 units LVT 0.5/4: half of the sink under the CMFB, short for a small cmc} 840 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=MSC2
 W=0.5
-L=16
+L=4
 nf=1
-mult=4
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -429,10 +429,10 @@ C {lab_pin.sym} 1220 570 0 1 {name=l77 lab=sn}
 C {lab_pin.sym} 1180 600 0 0 {name=l78 lab=cmc}
 C {lab_pin.sym} 1220 630 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1220 600 0 1 {name=l80 lab=vss}
-T {4 units LVT 0.5/16: low gm, gate under the CMFB sense drains} 1240 640 0 0 0.15 0.15 {}
+T {2 units LVT 0.5/4: half of the sink under the CMFB, short for a small cmc} 1240 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=MCM
 W=0.5
-L=16
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -448,10 +448,10 @@ C {lab_pin.sym} 1620 570 0 1 {name=l81 lab=cmc}
 C {lab_pin.sym} 1580 600 0 0 {name=l82 lab=cmc}
 C {lab_pin.sym} 1620 630 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1620 600 0 1 {name=l84 lab=vss}
-T {LVT, W/L 1/32: CMFB diode, sink ratio 4} 1640 640 0 0 0.15 0.15 {}
+T {LVT, W/L 1/8: CMFB diode, sink ratio 2, cmc pole near 10 MHz} 1640 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 600 0 0 {name=MCE
 W=0.5
-L=16
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -544,3 +544,79 @@ C {lab_pin.sym} 380 900 0 0 {name=l102 lab=vrep}
 C {lab_pin.sym} 420 930 0 1 {name=l103 lab=cmc}
 C {lab_pin.sym} 420 900 0 1 {name=l104 lab=cs2}
 T {LVT, W/L 1: senses 0.45 to 0.7 V, drains keep 0.15 V at ff} 440 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=MPT3
+W=2
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 870 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 780 900 0 0 {name=l106 lab=ib}
+C {lab_pin.sym} 820 930 0 1 {name=l107 lab=cmf}
+C {lab_pin.sym} 820 900 0 1 {name=l108 lab=vdd}
+T {1 unit: 0.25 uA to the fixed sink diode} 840 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 900 0 0 {name=MCF
+W=0.5
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 870 0 1 {name=l109 lab=cmf}
+C {lab_pin.sym} 1180 900 0 0 {name=l110 lab=cmf}
+C {lab_pin.sym} 1220 930 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 1220 900 0 1 {name=l112 lab=vss}
+T {LVT, W/L 1/32: diode of the fixed sink halves} 1240 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 900 0 0 {name=MSF1
+W=0.5
+L=16
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 870 0 1 {name=l113 lab=sp}
+C {lab_pin.sym} 1580 900 0 0 {name=l114 lab=cmf}
+C {lab_pin.sym} 1620 930 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 1620 900 0 1 {name=l116 lab=vss}
+T {2 units LVT 0.5/16: fixed half of the sink, long for low flicker} 1640 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 900 0 0 {name=MSF2
+W=0.5
+L=16
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 870 0 1 {name=l117 lab=sn}
+C {lab_pin.sym} 1980 900 0 0 {name=l118 lab=cmf}
+C {lab_pin.sym} 2020 930 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 2020 900 0 1 {name=l120 lab=vss}
+T {2 units LVT 0.5/16: fixed half of the sink, long for low flicker} 2040 940 0 0 0.15 0.15 {}

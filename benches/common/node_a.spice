@@ -13,16 +13,16 @@ Bsp sp 0 v = v(vr) + v(dif) / 2
 Bsn sn 0 v = v(vr) - v(dif) / 2
 
 * OTA output at node a from ota_block at tt_1v80_27c: 146 MOhm and 11.7 fF on each side, and the
-* common-mode loop, 141 kOhm on each side with a pole at 0.75 MHz
+* common-mode loop, 275 kOhm on each side with a pole at 8.0 MHz
 Rop sp inp 146meg
 Ron sn inn 146meg
 Cop inp 0 11.7f
 Con inn 0 11.7f
 Bcm cms 0 v = (v(inp) + v(inn)) / 2
 Rcm cms cmf 1k
-Ccm cmf 0 212p
-Gcmp 0 inp vr cmf {1/141k}
-Gcmn 0 inn vr cmf {1/141k}
+Ccm cmf 0 19.9p
+Gcmp 0 inp vr cmf {1/275k}
+Gcmn 0 inn vr cmf {1/275k}
 
 * Wire of node a, and R_S into the open output chopper
 Cwp inp 0 15f
