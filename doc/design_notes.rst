@@ -94,9 +94,11 @@ Filter rejection lost at reltol 1e-3
 Common-mode loop gain of 5 dB in the harness
    The cmfb bench read a DC loop gain of 4.7 dB for the OTA loop in run mode at tt_1v80_27c. Its
    harness tied node b to vrep through 1 Ohm, so R_S loaded node a in common mode, while the stage-2
-   gates are a virtual ground for the difference only. Node b now has 2 Ohm across the pair, the
-   Miller capacitance to ground and a 1 GOhm leak to vrep, and the loop reads 62 to 66 dB. A loop
+   gates are a virtual ground for the difference only. Node b got 2 Ohm across the pair, the
+   Miller capacitance to ground and a 1 GOhm leak to vrep, and the loop read 62 to 66 dB. A loop
    that never crosses 0 dB now reads a margin of 0 degrees, where it used to read none and pass.
+   The OTA's harness has since given way to the whole top, and its loop in the hand-over is the one
+   exception to the zero (Common-mode loop at 11 degrees in calibration, below).
 
 Noise shares summed as amplitudes
    The noise bench added the devices' contributions as powers, but ngspice gives them in V/rtHz. The
@@ -376,6 +378,51 @@ Mirrors scaled by fingers drifted with corner
    mid-scale DNL of 0.2 LSB whose sign flipped between corners. Every ratio now uses identical unit
    devices.
 
+Common-mode loop at 11 degrees in calibration
+   In calibration every network phase is off and the output chopper is open, so node a carries
+   only the OTA drains, the idle network, the comparator and the wire, and R_S leads to a node b of
+   tens of femtofarads. The cmfb bench did not see it, because its calibration harness hung 1 pF on
+   each node b, which made R_S a damping load on node a at MHz, and left out the comparator and the
+   drawn network. The bench now breaks the loop on two copies of the whole top held in each mode,
+   and at commit c6c457d it read 10.4, 11.5 and 11.9 degrees in calibration at tt_1v80_27c,
+   ss_1v62_0c and ff_1v98_70c. The loop's gain crossed 0 dB at 2.5 MHz, while the pole of the CMFB
+   diode, loaded by eight sink gates of 0.5/16, sat at 0.73 MHz.
+
+   Capacitance on node a cannot make its pole dominant, because a grounded capacitor loads the
+   difference as much as the common mode. An estimated 3 pF a side would be needed, which with the
+   OTA's 146 MOhm gives node a a time constant of 440 us against trim decisions 50 us apart. Half
+   of each sink now comes from a fixed diode (MCF, MSF1 and MSF2, 0.5/16, fed by one more PMOS
+   unit), and the half under the CMFB is two units of 0.5/4 on a 0.5/4 diode. The loop's gain halves and the
+   diode's pole rises to about 10 MHz. In trials on the bench's calibration case, 0.5/4 sinks
+   without the fixed half read 43 to 47 degrees at the three corners, and a 0.5/8 half under the
+   CMFB 48 to 51 degrees.
+
+   .. list-table:: OTA common-mode loop at commit c49360a (signoff sim of the cmfb bench)
+      :header-rows: 1
+
+      * - Corner
+        - Calibration
+        - Hand-over
+        - Run mode
+      * - tt_1v80_27c
+        - 70.8 degrees
+        - below 0 dB (peak -0.4 dB)
+        - 160.2 degrees
+      * - ss_1v62_0c
+        - 72.2 degrees
+        - 151.2 degrees
+        - 152.5 degrees
+      * - ff_1v98_70c
+        - 69.0 degrees
+        - below 0 dB (peak -2.0 dB)
+        - 141.2 degrees
+
+   In the hand-over R_S into the diode-tied stage-2 gates holds node a, so the loop's gain stays
+   near 0 dB. Where it never reaches 0 dB the bench reads 180 degrees, because such a loop cannot
+   ring, and the cmfb_dc_gain row leaves the hand-over out. The fix costs common-mode accuracy and noise. In the startup bench node a sits 6.7 to
+   8.1 mV from vrep instead of 3.8 to 4.2 mV, and the noise estimate at 40 kHz rose from 43.8,
+   40.5 and 49.7 to 45.0, 41.6 and 51.2 nV/rtHz at the three corners. The OTA draws 0.25 uA more.
+
 Four-path network and choppers
 ------------------------------
 
@@ -555,15 +602,17 @@ Comparator decisions at a high input common mode
 
    The bench takes vrep from the bias cell (0.553 to 0.624 V over the corners and crossings) and
    drives each input through a model of the OTA output in calibrate mode. ota_block reads that
-   output at 130 to 162 MOhm and 11.7 to 12.0 fF on each side, and 130 to 163 kOhm on each side for
-   the common mode, with the CMFB loop's pole at 0.74 to 0.76 MHz. The model takes the tt_1v80_27c
-   figures and adds the wire of node a and R_S into the open output chopper. The comparator fires
-   once in eight clocks through the AND gate of the top, and each 30 mV decision follows a 400 mV
-   one of the opposite sign. Both comparator benches force steps of 50 ps for 100 ns from each
-   decision edge. These read the same decisions as 10 ps steps at 1 and 3 mV at every corner and
-   crossing, with delays within 0.07 ns, and every decision there was right down to 0.84 mV.
+   output at 129 to 165 MOhm and 11.1 to 12.9 fF on each side, and 257 to 301 kOhm on each side for
+   the common mode, with the CMFB loop's pole at 7.5 to 8.8 MHz (commit c49360a, the three corners
+   and the five crossings). The model takes the tt_1v80_27c figures and adds the wire of node a
+   and R_S into the open output chopper. The comparator fires once in eight clocks through the AND
+   gate of the top, and each 30 mV decision follows a 400 mV one of the opposite sign. Both
+   comparator benches force steps of 50 ps for 100 ns from each decision edge. With the model of
+   the OTA before commit c49360a, these read the same decisions as 10 ps steps at 1 and 3 mV at
+   every corner and crossing, with delays within 0.07 ns, and every decision there was right down
+   to 0.84 mV.
 
-   .. list-table:: Comparator bench at 30 mV
+   .. list-table:: Comparator bench at 30 mV (commit c49360a, signoff sim at the corners and make crossings)
       :header-rows: 1
 
       * - Corner or crossing
@@ -574,56 +623,56 @@ Comparator decisions at a high input common mode
         - cmp_ok
       * - tt_1v80_27c
         - 0.594
-        - 11.5
+        - 11.4
         - 0.006
-        - 240
+        - 192
         - 1
       * - ss_1v62_0c
         - 0.624
-        - 23.3
+        - 22.5
         - 0.004
-        - 133
+        - 118
         - 1
       * - ff_1v98_70c
         - 0.555
         - 7.7
         - 0.108
-        - 345
+        - 301
         - 1
       * - ff_1v98_70c, 1.62 V, 70 C
         - 0.553
         - 10.6
         - 0.060
-        - 238
+        - 196
         - 1
       * - ss_1v62_0c, 70 C
         - 0.583
-        - 21.7
+        - 21.2
         - 0.005
-        - 172
+        - 129
         - 1
       * - ff_1v98_70c, 0 C
         - 0.596
         - 6.8
         - 0.009
-        - 312
+        - 277
         - 1
       * - ss_1v62_0c_rclow
         - 0.624
-        - 18.7
+        - 18.2
         - 0.003
-        - 144
+        - 118
         - 1
       * - ff_1v98_70c_rchigh
         - 0.555
         - 9.6
         - 0.110
-        - 337
+        - 284
         - 1
 
    The supply is the average over decisions at one in eight clocks, and the bench fails it above
    1 uA. The kick is the largest excursion of the input common mode from vrep while the clock is
-   high. The differential kick is 77 to 84 mV, and it comes after the decision.
+   high. The differential kick is 75 to 84 mV, and it comes after the decision.
 
 Comparator offset from mismatch
    The comparator_offset bench finds the input at node a at which the comparator's decision turns,

@@ -310,3 +310,8 @@ Where no run covers a row yet, the last column says so.
      - minor
      - Row 6 gives the windows as the post scripts open them.
      - Row 6.
+   * - 36
+     - The OTA's common-mode loop had 10 to 12 degrees of margin in calibration.
+     - serious
+     - Half of each OTA sink is fixed, the other half mirrors a 0.5/4 CMFB diode.
+     - Rows cmfb_margin_cal, cmfb_margin_handover and cmfb_margin_run in CI.

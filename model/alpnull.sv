@@ -11,7 +11,7 @@ module alpnull #(
 
     // OTA
     parameter real GM1 = 49.5e-6,
-    parameter real A1 = 7230.0,
+    parameter real A1 = 7280.0,
     parameter real SWING1 = 1.0,
 
     // Four-path network, series resistor and output chopper
@@ -37,7 +37,7 @@ module alpnull #(
     parameter real CMP_OFFSET = 0.0,
 
     // Input-referred white noise, offsets and mismatch
-    parameter real NOISE_DENSITY = 43.8e-9,
+    parameter real NOISE_DENSITY = 45.0e-9,
     parameter real OTA_OFFSET = 0.0,
     parameter real AMP_OFFSET = 0.0,
     parameter real CIN_MISMATCH = 0.0,

@@ -29,7 +29,7 @@ with 1.8 V devices, and the top level is hand-written SPICE.
 | DRC | clean on npath and the chopper (the kit's KLayout deck and Magic's rules) |
 | LVS | npath and the chopper match their schematics in netgen |
 | Extraction | capacitance of npath and the chopper; every whole-circuit bench simulates them extracted |
-| Model | built; gain within 0.021 dB of the transistors at every corner, CMRR from the model 140 to 150 dB |
+| Model | built; gain within 0.023 dB of the transistors at every corner, CMRR from the model 140 to 150 dB |
 | Logic bench | built; cal_ctrl on the model and the reset test, no failure and no unknown output |
 | Flow | built; cal_ctrl routed on sky130hd with no violation and positive slack at the slow and fast corners |
 | Datasheet | `make datasheet` writes `doc/datasheet.md` from the sign-off runs and the records |
@@ -127,10 +127,10 @@ every sample in runs/mc_tt_1v80_27c.csv):
 | Record | Circuit | Result |
 |---|---|---|
 | `make mc` (runs/mc_tt_1v80_27c.txt) | commit 5c982ce, extracted core and chopper | 30 samples at tt_1v80_27c: amp_offset -1.67 to 1.08 uV, ripple 0.034 to 0.23 mVpp, ota_residual -0.271 to 0.321 mV, offset before trim -0.887 to 0.561 mV, codes 30 to 32 |
-| `make crossings` (runs/crossings.txt) | commit c76cbe8, extracted core, not rerun | every block bench at five range crossings; filter_gap 26.7 to 45.1 ns, rejection 32.0 to 37.7 dB; the earlier comparator block bench fails at four crossings. The present comparator bench passes there, and the filter bench of the present generator reads chop_margin 5.3 to 13.2 ns there (Design notes, Comparator decisions at a high input common mode, and Chopper clocks that raced the phase edges); neither run is in this record |
+| `make crossings` (runs/crossings.txt) | commit c49360a (uncommitted changes to documents, records, the model and the datasheet script only), extracted core | every block bench at the five range crossings, every row met; cmfb_margin_cal 67.6 to 73.5 degrees, filter_gap 26.9 to 45.3 ns, chop_margin 5.3 to 13.2 ns, rejection 31.6 to 37.6 dB, and every comparator decision right (Design notes, Comparator decisions at a high input common mode) |
 | `make cmpmc` (runs/cmpmc_tt_1v80_27c.txt) | comparator cell of 319b887, block benches | 30 samples at tt_1v80_27c: every decision right at 30 mV, offset -19.1 to 24.1 mV (sigma 11 mV) |
 | `make cmstep` (runs/cmstep.txt) | commit 39126a4, extracted core and chopper, trtol 7 | gain 40.06 to 40.16 dB at 0.3 V common mode and after the return at the three corners; lowest OTA gate common mode 0.619 V and lowest tail drain voltage 0.190 V at ff_1v98_70c, against a tail Vdsat of about 0.145 V |
-| `make noise-density` (runs/noise_density.txt) | commit 5c982ce, parked amplifier, .noise estimate | 719, 702 and 760 nV/rtHz at 10 Hz, 43.8, 40.5 and 49.7 nV/rtHz at 40 kHz at tt_1v80_27c, ss_1v62_0c and ff_1v98_70c; the low end is the parked amplifier's flicker noise, which chopping moves away in operation |
+| `make noise-density` (runs/noise_density.txt) | commit c49360a (uncommitted changes to documents and records only), parked amplifier, .noise estimate | 923, 915 and 966 nV/rtHz at 10 Hz, 45.0, 41.6 and 51.2 nV/rtHz at 40 kHz at tt_1v80_27c, ss_1v62_0c and ff_1v98_70c; the low end is the parked amplifier's flicker noise, which chopping moves away in operation |
 | `make inject` (runs/inject_tt_1v80_27c.txt) | commit 39126a4, extracted core and chopper, trtol 1 and reltol 1e-4 | 19.31 uV read back from a known 20 uV input at tt_1v80_27c |
 
 The model's records are in the Model section below.
@@ -329,12 +329,12 @@ fixed-seed draws, and the row takes the worst.
 
 ### Model against the transistors
 
-`make model` at commit 45d9e65 (runs/model.txt) read:
+`make model` at commit c49360a (runs/model.txt) read:
 
 | Corner | Model gain at the pins | Transistors | Error | Error from the source | CMRR, worst of 30 draws |
 |---|---|---|---|---|---|
-| tt_1v80_27c | 40.140 dB | 40.119 dB | 0.021 dB | 0.010 dB | 146.1 dB |
-| ss_1v62_0c | 40.186 dB | 40.164 dB | 0.021 dB | 0.010 dB | 140.0 dB |
+| tt_1v80_27c | 40.140 dB | 40.118 dB | 0.022 dB | 0.011 dB | 146.1 dB |
+| ss_1v62_0c | 40.186 dB | 40.163 dB | 0.023 dB | 0.011 dB | 140.0 dB |
 | ff_1v98_70c | 40.093 dB | 40.074 dB | 0.019 dB | 0.010 dB | 149.7 dB |
 
 The specification asks for 0.2 dB at 500 Hz. Note that the transistor run holds the trim at
@@ -349,10 +349,10 @@ Records of the model, each with the parameters of that `make model` run:
 
 | Record | Result |
 |---|---|
-| `make model-frequency` (runs/model_frequency.txt) | commit 5c982ce (the uncommitted change was to this README): 40.07 to 40.08 dB at 10 Hz, 40.09 to 40.19 dB at 500 Hz, a peak of 40.10 to 40.49 dB near 1 kHz, and 28.4 to 31.3 dB at 5 kHz at the three corners. The pseudo-resistors' high-pass corner is not in the model |
-| `make model-amplitude` (runs/model_amplitude.txt) | commit 5c982ce: gain within 0.0005 dB from 0.1 to 10 mVpp at each corner, THD 0.007 to 0.059 %, largest at the smallest input (the model has no nonlinear element inside this range, so this is the model's numerical floor, not a prediction) |
-| `make model-spectrum` (runs/model_spectrum.txt) | commit 5c982ce: 16,384 points at 1.25 us with the noise density of each corner; at tt_1v80_27c the tone reads -20.5 dBV in its nearest bin, the third harmonic -84 dBV, the 40 kHz ripple -82 dBV and the floor between 2 and 20 kHz about -111 dBV in 49 Hz bins |
-| `make model-residual` (runs/model_residual.txt) | commit 45d9e65: 1,001 offsets from -22 to +22 mV at each corner; every calibration inside the trim range ended within one step, -0.30 to 0.32 mV at tt_1v80_27c, -0.28 to 0.29 mV at ss_1v62_0c and -0.34 to 0.36 mV at ff_1v98_70c, and the offsets beyond the range ended at code 0 or 63 |
+| `make model-frequency` (runs/model_frequency.txt) | commit c49360a, with uncommitted changes that the records do not read: 40.07 to 40.08 dB at 10 Hz, 40.09 to 40.19 dB at 500 Hz, a peak of 40.10 to 40.49 dB near 1 kHz, and 28.4 to 31.3 dB at 5 kHz at the three corners. The pseudo-resistors' high-pass corner is not in the model |
+| `make model-amplitude` (runs/model_amplitude.txt) | commit c49360a, as above: gain within 0.0005 dB from 0.1 to 10 mVpp at each corner, THD 0.007 to 0.059 %, largest at the smallest input (the model has no nonlinear element inside this range, so this is the model's numerical floor, not a prediction) |
+| `make model-spectrum` (runs/model_spectrum.txt) | commit c49360a, as above: 16,384 points at 1.25 us with the noise density of each corner; at tt_1v80_27c the tone reads -20.5 dBV in its nearest bin, the third harmonic -84 dBV, the 40 kHz ripple -82 dBV and the floor between 2 and 20 kHz about -111 dBV in 49 Hz bins |
+| `make model-residual` (runs/model_residual.txt) | commit c49360a, as above: 1,001 offsets from -22 to +22 mV at each corner; every calibration inside the trim range ended within one step, -0.30 to 0.32 mV at tt_1v80_27c, -0.28 to 0.29 mV at ss_1v62_0c and -0.34 to 0.36 mV at ff_1v98_70c, and the offsets beyond the range ended at code 0 or 63 |
 
 ## Calibration logic
 
@@ -414,7 +414,7 @@ controller for ngspice's `d_cosim`.
 |---|---|---|
 | `chopper` | xschem leaf, drawn | four NMOS switches of 3/0.15 um, used for the input, output and feedback choppers |
 | `inputnet` | xschem leaf | Cin (101 units of 10 x 10 um MIM), Cfb (1 unit), PMOS pseudo-resistors, reset switches, input short |
-| `ota` | xschem leaf | folded cascode with an NMOS input pair of 400 um2 per device and continuous-time CMFB to vrep |
+| `ota` | xschem leaf | folded cascode with an NMOS input pair of 400 um2 per device and continuous-time CMFB to vrep on half of each sink |
 | `trimdac` | xschem leaf | 6-bit binary-weighted current steering into the OTA folding nodes, half-step source |
 | `npath` | xschem leaf, drawn | R_S of 250 kOhm per side, two 40 pF floating MIM capacitors, eight switches and the phase generator with one RC non-overlap, 64 fF on each counter latch node and chopper clocks that move only between phases |
 | `stage2` | xschem leaf | NMOS common-source Miller stage with 30 pF per side, 5 pF across the outputs, CMFB to vocm, gate clamps and output short in calibration, gate-to-drain ties while run leads cal |
