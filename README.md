@@ -126,7 +126,7 @@ every sample in runs/mc_tt_1v80_27c.csv):
 
 | Record | Circuit | Result |
 |---|---|---|
-| `make mc` (runs/mc_tt_1v80_27c.txt) | commit 5c982ce, extracted core and chopper | 30 samples at tt_1v80_27c: amp_offset -1.67 to 1.08 uV, ripple 0.034 to 0.23 mVpp, ota_residual -0.271 to 0.321 mV, offset before trim -0.887 to 0.561 mV, codes 30 to 32 |
+| `make mc` (runs/mc_tt_1v80_27c.txt) | commit 15b0578 (an uncommitted change to the datasheet script only), extracted core and chopper | 30 samples at tt_1v80_27c: amp_offset -1.34 to 0.83 uV, ripple 0.045 to 0.29 mVpp at zero differential input, ota_residual -0.292 to 0.275 mV, offset before trim -1.75 to 1.42 mV, codes 29 to 34 |
 | `make crossings` (runs/crossings.txt) | commit c49360a (uncommitted changes to documents, records, the model and the datasheet script only), extracted core | every block bench at the five range crossings, every row met; cmfb_margin_cal 67.6 to 73.5 degrees, filter_gap 26.9 to 45.3 ns, chop_margin 5.3 to 13.2 ns, rejection 31.6 to 37.6 dB, and every comparator decision right (Design notes, Comparator decisions at a high input common mode) |
 | `make cmpmc` (runs/cmpmc_tt_1v80_27c.txt) | comparator cell of 319b887, block benches | 30 samples at tt_1v80_27c: every decision right at 30 mV, offset -19.1 to 24.1 mV (sigma 11 mV) |
 | `make cmstep` (runs/cmstep.txt) | commit 39126a4, extracted core and chopper, trtol 7 | gain 40.06 to 40.16 dB at 0.3 V common mode and after the return at the three corners; lowest OTA gate common mode 0.619 V and lowest tail drain voltage 0.190 V at ff_1v98_70c, against a tail Vdsat of about 0.145 V |
