@@ -47,6 +47,12 @@ PLOTS = [
 NOISE_SOURCE = ("schematic with chopper and npath extracted. The density is an estimate from .noise on the "
                 "parked amplifier (run low, choppers straight, no clock), so its rise at low frequency is "
                 "flicker noise that chopping moves up to 40 kHz in operation")
+
+# Conditions that a row's bench sets but its limit's wording leaves out, and a sentence that goes with them
+ROW_CONDITIONS = {
+    "ripple": ("zero differential input",
+               "A signal adds output content at the chopping frequency that this figure leaves out."),
+}
 VALUE = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(r"^(\w+) ([^:]+?)( mismatch)?: (.*)$")
 FIELD = re.compile(rf"^(\w+)=({VALUE})(?:\.\.({VALUE}))?(?:\(sigma ({VALUE})\))?$")
@@ -204,6 +210,13 @@ def limit_with_verdict(row, numbers):
     return text
 
 
+def conditions_text(parameter, conditions):
+    """Join a row's conditions, with the bench conditions and sentence of ROW_CONDITIONS last."""
+    extra, sentence = ROW_CONDITIONS.get(parameter, (None, None))
+    text = "; ".join(part for part in conditions + [extra] if part)
+    return f"{text}. {sentence}" if sentence else text
+
+
 def missing_corners(found, judged):
     missing = [corner for corner in judged if corner not in found]
     return f"no value at {', '.join(missing)}" if found and missing else ""
@@ -229,7 +242,7 @@ def ci_rows(name, config, values):
         conditions.append(missing_corners({corner_of(where) for where, _, _ in found}, judged))
         entry = summarise([(corner_of(where), value, is_sample(where)) for where, value, _ in found],
                           sampled=bool(row.get("samples")))
-        entry.update(parameter=row["name"], conditions="; ".join(text for text in conditions if text),
+        entry.update(parameter=row["name"], conditions=conditions_text(row["name"], conditions),
                      unit=row.get("unit", ""), limit=limit_with_verdict(row, [item[1] for item in found]),
                      source=row_source(row.get("figure", ""), {item[2] for item in found}, held, drawn),
                      run=f"CI, {name}")
@@ -394,7 +407,8 @@ def record_rows(label, record, config):
                 limit += f", {judged['verdict']}"
         elif row:
             limit = results_table.limit_text(row) + ", not judged in this record"
-        entry.update(parameter=row["name"] if judged else f"{bench}.{name}", conditions="; ".join(conditions),
+        parameter = row["name"] if judged else f"{bench}.{name}"
+        entry.update(parameter=parameter, conditions=conditions_text(parameter, conditions),
                      unit=unit, limit=limit, source=source, run=label + failed_text(record["status"]))
         entries.append(entry)
     return entries
