@@ -38,14 +38,12 @@ Every row of the specification is met, and `signoff/pending` holds no row.
 
 ## Results
 
-Run H is `.ci/run` on a clean clone of commit 446d67d on this machine, with an empty HOME: 1,780 s
-of wall time, 183 CPU minutes and 1,369,459 accepted time points, while `make model` and the model
-records ran beside it. All three sign-offs ended SIGNOFF PASS. The run failed only
-its own count of time points, whose budget was still 1.2 million in that commit; commit 6772670
-raised it to the 1.4 million that the model's runs may take. The table below is generated from the values.csv that the three `signoff run`s
+Run I is `.ci/run` on a clean clone of commit b7d6a1e on this machine, with an empty HOME: 1,450 s
+of wall time, 174 CPU minutes and 1,372,645 accepted time points. All three sign-offs ended
+SIGNOFF PASS. The table below is generated from the values.csv that the three `signoff run`s
 left. Each cell is the least and greatest value at a corner over all its values there: the eight
 mismatch samples of the offset, cal and ripple rows, the four inserted offsets of cal_insert, the
-two loops of cmfb. In the Netlist column, schematic means the leaf cells as transistors with
+OTA and stage-2 parts of cmfb. In the Netlist column, schematic means the leaf cells as transistors with
 estimated wire loads on the top-level nets, and "with chopper, npath extracted" marks the rows
 whose bench holds the drawn cells, which every such bench simulates from their extracted layout
 (Drawn core, below); signoff itself names these rows schematic, because the other cells are not
@@ -57,20 +55,20 @@ chopper's own runs.
 | Row | Limit | Unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | Netlist |
 |---|---|---|---|---|---|---|
 | gain_typ | 39.7 to 40.3 | dB | 40.12 | not judged | not judged | schematic with chopper, npath extracted |
-| gain | 39.5 to 40.5 | dB | 40.12 | 40.17 | 40.07 | schematic with chopper, npath extracted |
-| amp_offset | -20 to 20 | uV | -0.621 to 1.081 (8 values) | -0.6015 to 1.352 (8 values) | -0.6739 to 1.204 (8 values) | schematic with chopper, npath extracted |
-| ota_residual | -0.8 to 0.8 | mV | -0.2324 to 0.3211 (8 values) | -0.2112 to 0.2811 (8 values) | -0.2645 to 0.3784 (8 values) | schematic with chopper, npath extracted |
+| gain | 39.5 to 40.5 | dB | 40.12 | 40.16 | 40.07 | schematic with chopper, npath extracted |
+| amp_offset | -20 to 20 | uV | -1.103 to 0.8325 (8 values) | -1.167 to 0.9306 (8 values) | -1.041 to 0.7424 (8 values) | schematic with chopper, npath extracted |
+| ota_residual | -0.8 to 0.8 | mV | -0.2365 to 0.2593 (8 values) | -0.2357 to 0.2607 (8 values) | -0.2207 to 0.2626 (8 values) | schematic with chopper, npath extracted |
 | rejection | at least 25 | dB | 36.05 | 35.06 | 34.2 | configured |
-| noise | at most 60 | nV/rtHz | 43.77 | 40.48 | 49.71 | schematic with chopper, npath extracted |
+| noise | at most 60 | nV/rtHz | 44.98 | 41.56 | 51.2 | schematic with chopper, npath extracted |
 | cal_time | 0 to 2 | ms | 0.4963 | 0.4963 | 0.4963 | schematic with chopper, npath extracted |
-| supply | 0 to 80 | uA | 22.13 | not judged | not judged | schematic with chopper, npath extracted |
-| ripple | at most 5 (stretch) | mVpp | 0.06372 to 0.2307 (8 values) | 0.05997 to 0.1815 (8 values) | 0.03724 to 0.3437 (8 values) | schematic with chopper, npath extracted |
+| supply | 0 to 80 | uA | 22.69 | not judged | not judged | schematic with chopper, npath extracted |
+| ripple | at most 5 (stretch) | mVpp | 0.05427 to 0.2361 (8 values) | 0.05553 to 0.1907 (8 values) | 0.0422 to 0.3319 (8 values) | schematic with chopper, npath extracted |
 | cmrr | at least 90 (stretch) | dB | 146.1 | 140 | 149.7 | model, blocks on the schematic with chopper, npath extracted |
-| ota_pretrim | -16 to 16 (stretch) | mV | -0.4037 to 0.2447 (8 values) | -0.3898 to 0.2402 (8 values) | -0.4154 to 0.248 (8 values) | schematic with chopper, npath extracted |
-| overshoot | 0 to 15 | % | 8.622 | 11.52 | 6.26 | schematic with chopper, npath extracted |
-| cmfb_margin | at least 45 | deg | 85.28 to 85.76 (2 values) | 84.83 to 86.23 (2 values) | 84.35 to 86.14 (2 values) | schematic |
+| ota_pretrim | -16 to 16 (stretch) | mV | -1.091 to 0.4568 (8 values) | -1.012 to 0.4201 (8 values) | -1.202 to 0.5075 (8 values) | schematic with chopper, npath extracted |
+| overshoot | 0 to 15 | % | 8.563 | 11.44 | 5.357 | schematic with chopper, npath extracted |
+| cmfb_margin | at least 45 | deg | 70.81 to 85.28 (2 values) | 72.23 to 86.23 (2 values) | 69.04 to 84.35 (2 values) | schematic with chopper, npath extracted |
 | startup | 0 to 200 | us | 37.5 | 43.75 | 31.25 | schematic with chopper, npath extracted |
-| model_gain | -0.2 to 0.2 | dB | 0.02064 | 0.02121 | 0.01866 | model, blocks on the schematic with chopper, npath extracted |
+| model_gain | -0.2 to 0.2 | dB | 0.02156 | 0.02272 | 0.01925 | model, blocks on the schematic with chopper, npath extracted |
 | rtl_bench | 0 to 0 |  | 0 | not judged | not judged | logic |
 | rtl_reset | 0 to 0 |  | 0 | not judged | not judged | logic |
 | flow_violations | 0 to 0 |  | 0 | not judged | not judged | logic |
@@ -78,22 +76,25 @@ chopper's own runs.
 | hold_slow | at least 0 | ns | 0.4135 | not judged | not judged | logic |
 | setup_fast | at least 0 | ns | 1874 | not judged | not judged | logic |
 | hold_fast | at least 0 | ns | 0.2612 | not judged | not judged | logic |
-| offset_settle | at most 2 | uV | 0.006657 to 0.08196 (8 values) | 0.02661 to 0.2023 (8 values) | 0.006657 to 0.07463 (8 values) | schematic with chopper, npath extracted |
-| handover_offset | -20 to 20 | uV | -3.72 | 7.615 | -15.48 | schematic with chopper, npath extracted |
-| handover_ota_input | -0.8 to 0.8 | mV | -0.04379 | 0.09086 | 0.1288 | schematic with chopper, npath extracted |
-| cal_inserted_residual | -0.8 to 0.8 | mV | -0.2431 to 0.105 (4 values) | -0.2633 to 0.2633 (4 values) | -0.3472 to 0.03541 (4 values) | schematic with chopper, npath extracted |
-| cal_inserted_pretrim | -1 to 1 | mV | -0.04913 to 0.05291 (4 values) | -0.04543 to 0.05353 (4 values) | -0.09656 to 0.0991 (4 values) | schematic with chopper, npath extracted |
-| step_gain | 95 to 105 | V/V | 97.6 | 97.17 | 97.23 | schematic with chopper, npath extracted |
+| offset_settle | at most 2 | uV | 0.007332 to 0.06423 (8 values) | 0.01728 to 0.3621 (8 values) | 0.009571 to 0.08901 (8 values) | schematic with chopper, npath extracted |
+| handover_offset | -20 to 20 | uV | -3.709 | 7.604 | -15.36 | schematic with chopper, npath extracted |
+| handover_ota_input | -0.8 to 0.8 | mV | -0.04379 | -0.0886 | 0.136 | schematic with chopper, npath extracted |
+| cal_inserted_residual | -0.8 to 0.8 | mV | -0.2431 to 0.105 (4 values) | -0.2633 to 0.2633 (4 values) | -0.3472 to 0.03542 (4 values) | schematic with chopper, npath extracted |
+| cal_inserted_pretrim | -1 to 1 | mV | -0.04672 to 0.0505 (4 values) | -0.04518 to 0.05328 (4 values) | -0.07286 to 0.07542 (4 values) | schematic with chopper, npath extracted |
+| step_gain | 95 to 105 | V/V | 97.6 | 97.17 | 98.04 | schematic with chopper, npath extracted |
 | phase_order_amp | 0 to 0 |  | 0 | 0 | 0 | schematic with chopper, npath extracted |
 | phase_order_offset | 0 to 0 |  | 0 (8 values) | 0 (8 values) | 0 (8 values) | schematic with chopper, npath extracted |
 | phase_order_handover | 0 to 0 |  | 0 | 0 | 0 | schematic with chopper, npath extracted |
 | phase_order_step | 0 to 0 |  | 0 | 0 | 0 | schematic with chopper, npath extracted |
-| startup_ota_cm | -20 to 20 | mV | 3.846 | 4.154 | 4.209 | schematic with chopper, npath extracted |
+| startup_ota_cm | -20 to 20 | mV | 7.326 | 8.063 | 6.72 | schematic with chopper, npath extracted |
 | startup_out_cm | -20 to 20 | mV | 13.09 | 10.52 | 15.23 | schematic with chopper, npath extracted |
 | startup_vcm | 0.85 to 1.15 | V | 1.005 | 1.079 | 0.9137 | schematic with chopper, npath extracted |
 | startup_gates | -5 to 5 | mV | -2e-06 | -7.998e-06 | 9.986e-08 | schematic with chopper, npath extracted |
-| cmfb_dc_gain | at least 20 | dB | 39.36 to 61.9 (2 values) | 38.95 to 62.74 (2 values) | 39.44 to 57.37 (2 values) | schematic |
-| dac_span | at least 16 | mV | 19.73 | 18.06 | 22.25 | schematic with chopper, npath extracted |
+| cmfb_dc_gain | at least 20 | dB | 39.36 to 62.13 (2 values) | 38.95 to 61.99 (2 values) | 39.44 to 60.53 (2 values) | schematic with chopper, npath extracted |
+| cmfb_margin_cal | at least 45 | deg | 70.81 | 72.23 | 69.04 | schematic with chopper, npath extracted |
+| cmfb_margin_handover | at least 45 | deg | 180 | 151.2 | 180 | schematic with chopper, npath extracted |
+| cmfb_margin_run | at least 45 | deg | 160.2 | 152.5 | 141.2 | schematic with chopper, npath extracted |
+| dac_span | at least 16 | mV | 19.73 | 18.06 | 22.4 | schematic with chopper, npath extracted |
 | filter_gap | 20 to 50 | ns | 35.4 | 47.1 | 27.6 | configured |
 | chop_margin | at least 0 | ns | 8 | 14.1 | 5.4 | configured |
 | chopper_ron_in | at most 2000 | ohm | 405 | 629.1 | 325 | schematic with chopper extracted |
@@ -105,14 +106,18 @@ chopper's own runs.
 | rejection | at least 25 | dB | 36.05 | 35.06 | 34.2 | layout |
 | ron | at most 2000 | ohm | 628.1 | 1952 | 412 | layout |
 
-Generated by scripts/results_table.py from the values.csv of Run H.
+Generated by scripts/results_table.py from the values.csv of Run I.
 
 The ripple row is read with zero differential input. A signal adds output content at the chopping
 frequency that this figure leaves out.
 
+cmfb_margin_handover reads 180 where the OTA's common-mode loop gain in the hand-over never reaches
+0 dB, because R_S into the diode-tied stage-2 gates holds node a there (Design notes, Common-mode
+loop at 11 degrees in calibration).
+
 The cal_insert bench puts a known offset in series with the OTA inputs during calibration, so
-that the trim must move far from its reset code. The residuals and codes below are run H's, the same as run G's. The
-residual must stay within 0.8 mV, and the offset read before trim less the inserted one within
+that the trim must move far from its reset code. The residuals and codes below are run I's, the
+same as run H's. The residual must stay within 0.8 mV, and the offset read before trim less the inserted one within
 1 mV, which shows that the insert reached the OTA with its sign.
 
 | Inserted offset (mV) | tt_1v80_27c residual (mV), code | ss_1v62_0c residual (mV), code | ff_1v98_70c residual (mV), code |
@@ -122,7 +127,7 @@ residual must stay within 0.8 mV, and the offset read before trim less the inser
 | +5 | -0.243, 40 | 0.204, 40 | -0.272, 39 |
 | -12 | 0.105, 12 | 0.228, 10 | -0.347, 15 |
 
-The offset before trim read the inserted offset to within 0.10 mV in every case.
+The offset before trim read the inserted offset to within 0.08 mV in every case.
 
 Records kept outside CI, each in `runs/` with its exit status (`make mc` also keeps the values of
 every sample in runs/mc_tt_1v80_27c.csv):
@@ -145,35 +150,35 @@ ngspice run of `.ci/run`, of which the model bench's own runs may take 0.2 milli
 1.2 million. `.ci/run` sums the "Accepted timepoints" of the `rusage all` at the end of every
 ngspice run log, and of every deck that a command bench ran (`scripts/timepoints.tcl`), prints the sum on its last line beside its
 wall and CPU time, and fails above the budget or on a run log without the count. The table is run
-H's (Results), by bench folder of `build/signoff/`.
+I's (Results), by bench folder of `build/signoff/`.
 
 | Bench folder | Runs in CI | Accepted time points a run | Accepted time points in all |
 |---|---|---|---|
 | alpnull/faults/cfb_two_units/run/spec/model_input | 3 | 0 (DC, AC or noise only) | 0 |
 | alpnull/faults/chopper_long_switch/run/spec/chopper | 3 | 0 (DC, AC or noise only) | 0 |
-| alpnull/spec/amp | 3 | 62,618 to 63,190 | 188,872 |
-| alpnull/spec/cal | 24 | 4,512 to 5,413 | 116,616 |
-| alpnull/spec/cal_insert | 12 | 4,650 to 4,958 | 58,216 |
+| alpnull/spec/amp | 3 | 62,837 to 63,239 | 189,152 |
+| alpnull/spec/cal | 24 | 4,533 to 5,420 | 116,534 |
+| alpnull/spec/cal_insert | 12 | 4,637 to 4,952 | 58,100 |
 | alpnull/spec/chopper | 3 | 0 (DC, AC or noise only) | 0 |
 | alpnull/spec/cmfb | 3 | 0 (DC, AC or noise only) | 0 |
 | alpnull/spec/dacspan | 3 | 2,027 to 2,029 | 6,084 |
 | alpnull/spec/filter | 3 | 11,276 to 11,847 | 34,547 |
-| alpnull/spec/handover | 3 | 22,955 to 23,266 | 69,486 |
-| alpnull/spec/model | 21 (7 decks a corner) | 0 to 57,927 | 180,135 |
+| alpnull/spec/handover | 3 | 23,043 to 23,258 | 69,537 |
+| alpnull/spec/model | 21 (7 decks a corner) | 0 to 57,903 | 180,258 |
 | alpnull/spec/model_input | 3 | 0 (DC, AC or noise only) | 0 |
 | alpnull/spec/noise | 3 | 0 (DC, AC or noise only) | 0 |
-| alpnull/spec/offset | 24 | 22,433 to 23,490 | 555,299 |
-| alpnull/spec/startup | 3 | 4,351 to 4,473 | 13,286 |
-| alpnull/spec/step | 3 | 37,143 to 37,655 | 112,371 |
+| alpnull/spec/offset | 24 | 22,666 to 23,840 | 557,639 |
+| alpnull/spec/startup | 3 | 4,349 to 4,470 | 13,279 |
+| alpnull/spec/step | 3 | 37,472 to 37,879 | 112,968 |
 | chopper/faults/chopper_long_switch/run/spec/ron | 3 | 0 (DC, AC or noise only) | 0 |
 | chopper/spec/ron | 3 | 0 (DC, AC or noise only) | 0 |
 | npath/spec/filter | 3 | 11,276 to 11,847 | 34,547 |
-| all | | | 1,369,459 |
+| all | | | 1,372,645 |
 
-Run H took 1,780 s of wall time and 183 CPU minutes on this machine with eight cores; run G, the
-same benches without the model, took 1,386 s and 170 CPU minutes, against 5,709 s and 736 CPU
-minutes for run E (about 2.7 million points). The model bench's transistor gain run takes 57,413 to
-57,927 points a corner, and its network deck 2,369 to 2,384; its other decks are DC, AC or noise. The cuts that brought the sum
+Run I took 1,450 s of wall time and 174 CPU minutes on this machine with eight cores; run H took
+1,780 s and 183 CPU minutes while `make model` and the model records ran beside it, and run E
+5,709 s and 736 CPU minutes (about 2.7 million points). The model bench's transistor gain run takes
+57,549 to 57,903 points a corner, and its network deck 2,369 to 2,384; its other decks are DC, AC or noise. The cuts that brought the sum
 down, and what each was checked against, are in the design notes (Whole-circuit benches within
 the CI budget): the controller at a 100 ns timescale and trtol 7 in every deck with the d_cosim
 controller, reltol 1e-3 in every CI bench but the filter, a 100 us bias wait, run leading cal by
