@@ -69,6 +69,9 @@ set vdd_level = "$&supply"
 * from the hand-over's operating point it fell back to a transient operating point at ff_1v98_70c.
 set ota_modes = ( run handover cal )
 set mode_index = 0
+set pm_min = 1000
+set ugf_worst = 0
+set dc_min = 1000
 foreach mode $ota_modes
   if $mode_index = 1
     alter vcal dc = $vdd_level
@@ -120,6 +123,15 @@ foreach mode $ota_modes
     end
   end
   echo "mode $mode dc_loop_gain_db $&gain_dc ugf_hz $&ugf phase_margin $&pm"
+
+  * Keep the smallest margin of the three modes, and the smallest 1 Hz gain of the two whose DC level the loop sets alone
+  if pm < $pm_min
+    set pm_min = "$&pm"
+    set ugf_worst = "$&ugf"
+  end
+  if $mode_index <> 1 and gain_dc < $dc_min
+    set dc_min = "$&gain_dc"
+  end
   set pm_{$mode} = "$&pm"
   set ugf_{$mode} = "$&ugf"
   set dc_{$mode} = "$&gain_dc"
@@ -136,21 +148,9 @@ let ota_dc_handover_db = $dc_handover
 let ota_dc_run_db = $dc_run
 print ota_pm_cal_deg ota_pm_handover_deg ota_pm_run_deg ota_ugf_cal_hz ota_dc_cal_db ota_dc_handover_db ota_dc_run_db
 
-* Judge the smallest margin of the three modes, and the 1 Hz gain of the two whose DC level the loop sets alone
-let phase_margin_deg = ota_pm_cal_deg
-let cmfb_ota_ugf_hz = $ugf_cal
-if ota_pm_handover_deg < phase_margin_deg
-  let phase_margin_deg = ota_pm_handover_deg
-  let cmfb_ota_ugf_hz = $ugf_handover
-end
-if ota_pm_run_deg < phase_margin_deg
-  let phase_margin_deg = ota_pm_run_deg
-  let cmfb_ota_ugf_hz = $ugf_run
-end
-let dc_gain_db = ota_dc_cal_db
-if ota_dc_run_db < dc_gain_db
-  let dc_gain_db = ota_dc_run_db
-end
+let phase_margin_deg = $pm_min
+let cmfb_ota_ugf_hz = $ugf_worst
+let dc_gain_db = $dc_min
 print phase_margin_deg cmfb_ota_ugf_hz dc_gain_db
 .endc
 
